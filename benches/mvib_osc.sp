@@ -1,0 +1,161 @@
+Multivibrator oscillation bench
+.include ../circuits/vbias.sp
+.include ../circuits/mvib.sp
+.include ../circuits/follower.sp
+
+.param tune_fraction=0
+.param enable_start=0
+* 4.7 uA held for 5 ps matches the core's 15 pA/rtHz across VL and VR near 2 GHz (tt)
+.param seed_sigma=4.7u
+
+* core supply alone, so that its current reads directly
+Vdd supply 0 {vdd}
+Rdd supply VDD 0.5
+Vaux AUX 0 {vdd}
+
+* bias master with its bypass
+Ibias AUX NB 50u
+Rbias AUX NB 1meg
+XMB NB NB 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+XCB NB 0 cap_cmim w=36.5u l=36.5u
+
+* enable edge and its inverter
+Ven EN 0 pulse({enable_start*vdd} {vdd} 1n 100p 100p 1 2)
+XMIP ENB EN AUX AUX sg13_lv_pmos w=2u l=0.13u
+XMIN ENB EN 0 0 sg13_lv_nmos w=1u l=0.13u
+
+* tuning input through 1 kohm
+Vtune TUNE 0 {tune_fraction*vdd}
+Rtune TUNE VTUNE 1k
+
+* device under test
+Xbias VDD 0 VTUNE VCTL vbias
+X1 VDD 0 VCTL NB ENB D1 D2 EN mvib
+
+* followers, each loaded like the doubler's input
+Xfollow AUX 0 NB EN D1 D2 S1 S2 follower
+CA S1 GA 5p
+CB S2 GB 5p
+CAp GA 0 0.7p
+CBp GB 0 0.7p
+RA GA VG 2k
+RB GB VG 2k
+Vg VG 0 0.5
+
+* seeded start-up noise across the timing nodes
+Inoise x1.VL x1.VR dc 0 trrandom(2 5p 0 {seed_sigma})
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save v(d1) v(d2) i(vdd) v(x1.vl) v(x1.hold)
+
+foreach point 0 0.5 1
+  alterparam tune_fraction = $point
+  reset
+  echo "running VTUNE = $point x VDD"
+  tran 5p 51n 0 2p
+  let vdiff = v(d1)-v(d2)
+
+  * late frequency over ten cycles
+  let ta = -1
+  let tb = -1
+  meas tran ta when vdiff=0 rise=1 td=40n
+  meas tran tb when vdiff=0 rise=11 td=40n
+  if ta < 0 or tb < 0
+    echo "ERROR: no late period at VTUNE = $point x VDD"
+    quit 1
+  end
+  let f_late = 10/(tb-ta)
+
+  * final swing, core current and hold error
+  let vhigh = -1
+  let vlow = 1
+  let icore = 1
+  let vl_mean = -1
+  let vl_hold = -1
+  let idisabled = 1
+  meas tran vhigh max vdiff from=40n to=50n
+  meas tran vlow min vdiff from=40n to=50n
+  meas tran icore avg i(vdd) from=40n to=50n
+  meas tran vl_mean avg v(x1.vl) from=40n to=50n
+  meas tran vl_hold avg v(x1.hold) from=0.5n to=0.9n
+  meas tran idisabled avg i(vdd) from=0.5n to=0.9n
+  let swing = (vhigh-vlow)/2
+  if swing < 0.01 or icore > 0 or vl_mean < 0 or vl_hold < 0 or idisabled > 0
+    echo "ERROR: no oscillation, current or VL at VTUNE = $point x VDD"
+    quit 1
+  end
+
+  * start-up to 90 % of the final swing
+  let threshold = 0.9*swing
+  let t90 = -1
+  meas tran t90 when vdiff=threshold rise=1
+  if t90 < 0
+    echo "ERROR: no start-up at VTUNE = $point x VDD"
+    quit 1
+  end
+
+  * early frequency over five cycles, from 3 ns after EN or from start-up if later
+  let early_start = 4.05e-9
+  if t90 > early_start
+    let early_start = t90
+  end
+  let tc = -1
+  let td = -1
+  meas tran tc when vdiff=0 rise=1 td=early_start
+  meas tran td when vdiff=0 rise=6 td=early_start
+  if tc < 0 or td < 0
+    echo "ERROR: no early period at VTUNE = $point x VDD"
+    quit 1
+  end
+  let f_early = 5/(td-tc)
+
+  let f_ghz = f_late/1e9
+  let swing_mv = swing*1000
+  let icore_ma = -icore*1000
+  let startup_ns = (t90-1.05e-9)*1e9
+  let settle_pct = 100*(f_early-f_late)/f_late
+  let hold_error_mv = (vl_hold-vl_mean)*1000
+  let idisabled_ua = -idisabled*1e6
+  if $point = 0
+    set label = vt0
+    set f_low = "$&f_ghz"
+    echo "idisabled_ua = $&idisabled_ua"
+  end
+  if $point = 0.5
+    set label = mid
+  end
+  if $point = 1
+    set label = vtdd
+    set f_high = "$&f_ghz"
+  end
+  echo "f0_{$label}_ghz = $&f_ghz"
+  echo "swing_{$label}_mv = $&swing_mv"
+  echo "icore_{$label}_ma = $&icore_ma"
+  echo "startup_{$label}_ns = $&startup_ns"
+  echo "settle_{$label}_pct = $&settle_pct"
+  echo "hold_error_{$label}_mv = $&hold_error_mv"
+end
+
+let ratio = $f_low/$f_high
+echo "f0_ratio = $&ratio"
+
+* loop gain of the upper pair, enabled and balanced at mid tuning
+alterparam tune_fraction = 0.5
+alterparam enable_start = 1
+reset
+op
+let gm1 = @n.x1.xm1.nsg13_lv_nmos[gm]
+let id1 = @n.x1.xm1.nsg13_lv_nmos[ids]
+let load = (v(x1.top)-v(d1))/id1
+let gm1r = gm1*load
+if gm1r < 0.1 or load < 10
+  echo "ERROR: no operating point for gm1*R"
+  quit 1
+end
+let load_ohm = load
+echo "load_ohm = $&load_ohm"
+echo "gm1_r = $&gm1r"
+.endc
+.end

@@ -1,0 +1,59 @@
+Ourano-Chirp tuning sweep
+.include ../circuits/vbias.sp
+.include ../circuits/mvib.sp
+.include ../circuits/follower.sp
+.include ../circuits/quad.sp
+.include ../circuits/doubler.sp
+.include ../circuits/outbuf.sp
+.include ../circuits/chirp_vco.sp
+.include harness.inc
+.param dvdd=0 vtune_frac=0.5 ten=1n toff=1 tback=2
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(xvco.D1) v(xvco.D2) v(LOAD)
+let points = 7
+let fcore = vector(points)
+let fout = vector(points)
+
+* sweep VTUNE from 0 V to VDD
+let k = 0
+while k < points
+  let fraction = k / (points - 1)
+  alterparam vtune_frac = $&fraction
+  reset
+  tran 5p 24n 0 2p
+
+  * frequencies from crossings after start-up
+  let vcore = v(xvco.D1) - v(xvco.D2)
+  meas tran core1 when vcore=0 rise=1 td=15n
+  meas tran core2 when vcore=0 rise=11 td=15n
+  meas tran out1 when v(LOAD)=0 rise=1 td=15n
+  meas tran out2 when v(LOAD)=0 rise=21 td=15n
+  let fcore[k] = 10 / (core2 - core1)
+  let fout[k] = 20 / (out2 - out1)
+  let ghz = fout[k] / 1e9
+  echo "point $&k: vtune_frac $&fraction, fout $&ghz GHz"
+  let k = k + 1
+end
+
+* figures over the sweep
+let ratio = fout / fcore
+let fout_min_ghz = vecmin(fout) / 1e9
+let fout_max_ghz = vecmax(fout) / 1e9
+let fout_mid_ghz = fout[3] / 1e9
+let tuning_ratio = vecmax(fout) / vecmin(fout)
+let fout_center_ghz = (fout_min_ghz + fout_max_ghz) / 2
+let doubling = vecmax(ratio)
+if 2 - vecmin(ratio) > vecmax(ratio) - 2
+  let doubling = vecmin(ratio)
+end
+echo "fout_min_ghz = $&fout_min_ghz"
+echo "fout_max_ghz = $&fout_max_ghz"
+echo "fout_mid_ghz = $&fout_mid_ghz"
+echo "tuning_ratio = $&tuning_ratio"
+echo "doubling = $&doubling"
+echo "fout_center_ghz = $&fout_center_ghz"
+.endc
+.end

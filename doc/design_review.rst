@@ -1,0 +1,112 @@
+Design review
+=============
+
+The architecture was reviewed before any block was sized, by working concrete cases through it:
+headroom, range, stability and start-up at the worst corner with real loads, and the CPU time of
+the longest run. A second reading of the plan added cases C1 to C3. Each finding below names the
+failing case, its severity, the fix, and the test or run that covers it in this project. Figures
+are from the schematic runs named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The doubler's two tail currents were missing from the spur budget. A 1% tail mismatch alone
+       gives an f0 term of 0.016 of 2f0, and minimum-size tails (sigma 2 to 7%) fail ``spur_mc``.
+     - serious
+     - Tails of L = 1 um or more inside the quad, sigma(dI/I) of 0.75% or less, their own line in
+       the error budget.
+     - Row ``tail_mismatch`` (``quad_dc`` bench, sigma over 20 samples at ss_cold) and the locked
+       row ``spur_mc``.
+   * - R2
+     - The spur budget was a 1-sigma RSS of 0.033 held against the every-sample limit of 0.063.
+       Twenty samples all passing need sigma of 0.021 or less.
+     - serious
+     - Random RSS of 0.021 or less, quad small devices of WL 5 um2 or more, quad input of 0.2 V
+       peak, followers at 15 mS into 5 pF.
+     - Locked row ``spur_mc`` (20 samples at ss_cold). The 200-sample sweep is ``make mismatch``,
+       not run yet.
+   * - R3
+     - EN pulled NB to VSS, and 50 uA into the mirrors' gates and the coupling RCs takes 11 to
+       60 ns, so ``startup`` fails 20 ns.
+     - serious
+     - NB is never switched. EN drives series devices only, and slow nodes are held while EN is
+       low.
+     - Rows ``bias_settling`` and ``quad_gate_settling`` (``enable`` bench), locked rows
+       ``startup`` and ``startup_mc``.
+   * - R4
+     - With the IBIAS path opened by EN, the bench's 50 uA drives its 1 Mohm to about 50 V.
+     - serious
+     - The bias master stays connected whatever EN does.
+     - Rows ``ibias_pin_disabled`` and ``restart`` (``enable`` bench, EN 1-0-1).
+   * - R5
+     - A follower plus a common-source stage in the preamplifier needs about 1.23 V of gate DC
+       against DOUT at 0.87 V at ss_cold.
+     - serious
+     - DOUT is AC-coupled into the cascode stage, whose gate DC comes through its own feedback
+       branch. No followers in the buffer.
+     - Locked row ``preamp_stability`` (``preamp_loop``, margin at every unity-gain crossing).
+   * - R6
+     - Fixed capacitance gives a tuning ratio of 1.40 to 1.46, and the layout lowers the top of
+       the band by 11% or more.
+     - serious
+     - Schematic target 3.3 to 5.2 GHz, follower load counted in the fixed capacitance.
+     - Rows ``band_low_schematic`` and ``band_high_schematic``, and a ``tune`` run with 10 fF
+       added on D1, D2, VL and VR recorded in ``runs/``.
+   * - R7
+     - With its sources and drains on VL and VR, the varactor turns on near VCTL = 1 V, at the top
+       of the reachable VTUNE.
+     - serious
+     - Varactor L of 0.5 um or more, sources and drains coupled through cmim and biased from a
+       VSS-referenced node.
+     - Rows ``varactor_ratio`` and ``varactor_step`` (``varactor_cv`` bench at every corner).
+   * - R8
+     - Equation (30) of the reference overstates the doubler's conversion gain by about 4.7 dB at
+       K = 11.25, so ``pout`` fails when sized by it.
+     - serious
+     - Sizing from the exact tanh law, 3 dB of margin in the amplitude chain, DOUT AC-coupled.
+     - Row ``doubler_spur`` (``doubler_only`` bench at 20, 100 and 200 mV) and locked row ``pout``.
+   * - R9
+     - Start-up rests on gm1 R > 1, and slow devices with low-resistance rsil keep only 0.79 to 0.84
+       of its tt value.
+     - moderate
+     - gm1 R of 1.3 or more at tt.
+     - The crossings run, not run yet (listed in ``signoff/pending``).
+   * - R10
+     - Without a shared tail, M3 and M4 mismatch leaves a common-mode f0 on D1 and D2.
+     - moderate
+     - M3 and M4 matched to sigma(dgm/gm) of 1%, a shared rsil source resistor.
+     - ``spur`` prints ``core_cm_f0_db``, the f0 level of v(D1)+v(D2) against the differential f0.
+   * - R11
+     - The varactor's bias followed VL, which follows VDD, so pushing was about Kvco.
+     - moderate
+     - Varactor sources and drains biased from a VSS-referenced node through rsil.
+     - Stretch row ``pushing`` at every corner.
+   * - R12
+     - CI holds about 180 whole-circuit transients, three times the first count.
+     - moderate
+     - CPU time per bench measured and written in the README, benches cut by count.
+     - The README's table of CPU time per bench.
+   * - C1
+     - Holding a gate's bias does not hold its coupling capacitor. At EN, VL and VR rise by about
+       0.3 V and kick the varactor's and M3, M4's coupled nodes, which settle with about 9 ns, so
+       short transients measure a drifting frequency.
+     - serious
+     - See the resolution in the table's last column.
+     - Rows ``frequency_settling`` and ``quad_gate_settling`` (``enable`` bench).
+   * - C2
+     - A schematic that just reaches 5.0 GHz ends at 4.45 GHz after the expected layout loss.
+     - serious
+     - Schematic target raised to 5.2 GHz, required before ``mvib`` is drawn.
+     - Row ``band_high_schematic``.
+   * - C3
+     - A buffer with more gain at f0 than at 2f0 amplifies the quad's residual f0 spur.
+     - serious
+     - The interstage coupling is a high-pass, so the gain at f0 is never above the gain at 2f0.
+     - Row ``preamp_f0_gain`` (``outbuf_gain`` AC bench, every corner).
