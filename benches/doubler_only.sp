@@ -21,7 +21,8 @@ Rp DP S1 60
 Rn DN S2 60
 
 Xdoubler VDD 0 NB EN S1 S2 DOUT doubler
-Cload DOUT 0 150f
+* buffer input behind its 55 fF coupling
+Cload DOUT 0 100f
 
 .control
 set num_threads=1
@@ -31,15 +32,15 @@ let failed = 0
 foreach level 20 100 200
   alterparam amp_mv = $level
   reset
-  tran 1p 60n 54n 1p
+  tran 1p 16n 10n 1p
   if length(time) < 100
     let failed = 1
   end
   linearize v(dout) v(xdoubler.ga) v(xdoubler.gb)
 
   * take exactly ten periods at the end, the DC removed
-  * (the 12 ns coupling RC must first forget the start of the sine, or its
-  * residue reads as an f0 spur near -48 dB)
+  * The 0.3 ns coupling RC has forgotten the start of the sine by 11 ns. A
+  * residue would read as an f0 spur.
   let first = length(time) - 5001
   let last = length(time) - 2
   let t = time[first,last]

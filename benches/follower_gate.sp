@@ -22,99 +22,134 @@ Rn CN D2 380
 
 Xfollow VDD 0 NB EN D1 D2 S1 S2 follower
 Xdoubler VDD 0 NB EN S1 S2 DOUT doubler
-Cload DOUT 0 150f
+* buffer input behind its 55 fF coupling
+Cload DOUT 0 100f
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(d1) v(d2) v(s1) v(s2) v(dout) v(cp) v(xdoubler.ga) v(xdoubler.gb)
+save v(d1) v(d2) v(s1) v(s2) v(dout) v(cp) v(xdoubler.ga) v(xdoubler.gb) i(vsupply)
 save @n.xdoubler.xquad.xmt1.nsg13_lv_nmos[ids] @n.xdoubler.xquad.xmt2.nsg13_lv_nmos[ids]
-save @n.xfollow.xmf1.nsg13_lv_nmos[gm]
-tran 2p 201n 0 2p
-if length(time) < 100
-  echo "error: transient failed"
+
+* disabled supply current from the operating point, EN still low
+op
+if length(v(s1)) < 1
+  echo "error: no operating point"
   quit 1
 end
-let gm_trace = @n.xfollow.xmf1.nsg13_lv_nmos[gm]
-let itail = @n.xdoubler.xquad.xmt1.nsg13_lv_nmos[ids] + @n.xdoubler.xquad.xmt2.nsg13_lv_nmos[ids]
-linearize v(d1) v(d2) v(s1) v(s2) v(dout) v(cp) v(xdoubler.ga) v(xdoubler.gb) itail gm_trace
+let idle = -1e6*i(vsupply) - 50
+echo "idle_ua = $&idle"
 
-* average each 500 ps period of the gate bias and the tail current
-let periods = 400
-let ga = vector(periods)
-let gb = vector(periods)
-let tail = vector(periods)
-let p = 0
-while p < periods
-  let first = 250*p
-  let last = first + 249
-  let ga[p] = mean(v(xdoubler.ga)[first,last])
-  let gb[p] = mean(v(xdoubler.gb)[first,last])
-  let tail[p] = mean(itail[first,last])
-  let p = p + 1
+let failed = 0
+let gate_worst = 0
+let tail_worst = 0
+let a2_worst = 1e3
+let spur_worst = 1e3
+foreach freq 1.7e9 2e9 2.25e9
+  alterparam f0 = $freq
+  reset
+  let f = $freq
+  let period = 1/f
+  let step = period/250
+  echo "running f0 = $freq Hz"
+  tran $&step 31n 0 $&step
+  if length(time) < 100
+    let failed = 1
+  end
+  let itail = @n.xdoubler.xquad.xmt1.nsg13_lv_nmos[ids] + @n.xdoubler.xquad.xmt2.nsg13_lv_nmos[ids]
+  let vgate = (v(xdoubler.ga) + v(xdoubler.gb))/2
+  let isupply = -i(vsupply)
+  linearize v(d1) v(d2) v(s1) v(s2) v(dout) v(cp) v(xdoubler.ga) v(xdoubler.gb) itail vgate isupply
+
+  * average the gate bias and the tail current over each period
+  let periods = floor(31n/period) - 1
+  let gate = vector(periods)
+  let tail = vector(periods)
+  let p = 0
+  while p < periods
+    let first = 250*p
+    let last = first + 249
+    let gate[p] = mean(vgate[first,last])
+    let tail[p] = mean(itail[first,last])
+    let p = p + 1
+  end
+
+  * settling after the EN edge, final values from the last 4 ns
+  let count = floor(4n/period)
+  let gate_final = mean(gate[periods-count,periods-1])
+  let tail_final = mean(tail[periods-count,periods-1])
+  let gate_settle = 0
+  let tail_settle = 0
+  let p = 0
+  while p < periods
+    if abs(gate[p] - gate_final) > 0.01*gate_final
+      let gate_settle = 1e9*((p + 1)*period - 1n)
+    end
+    if abs(tail[p] - tail_final) > 0.01*tail_final
+      let tail_settle = 1e9*((p + 1)*period - 1n)
+    end
+    let p = p + 1
+  end
+  if gate_settle > gate_worst
+    let gate_worst = gate_settle
+  end
+  if tail_settle > tail_worst
+    let tail_worst = tail_settle
+  end
+
+  * tones over the last ten periods
+  let first = length(time) - 2501
+  let last = length(time) - 2
+  let t = time[first,last]
+  let w = 2*pi*f
+  let vd = v(d1)[first,last] - v(d2)[first,last]
+  let vs = v(s1)[first,last] - v(s2)[first,last]
+  let vq = v(xdoubler.ga)[first,last] - v(xdoubler.gb)[first,last]
+  let ind = (v(cp)[first,last] - v(d1)[first,last])/380
+  let vo = v(dout)[first,last]
+  let dout_dc = mean(vo)
+  let vo = vo - dout_dc
+  let d_amp = 2*sqrt(mean(vd*cos(w*t))^2 + mean(vd*sin(w*t))^2)
+  let s_amp = 2*sqrt(mean(vs*cos(w*t))^2 + mean(vs*sin(w*t))^2)
+  let q_amp = 2*sqrt(mean(vq*cos(w*t))^2 + mean(vq*sin(w*t))^2)
+  let i1_amp = 2*sqrt(mean(ind*cos(w*t))^2 + mean(ind*sin(w*t))^2)
+  let a1 = 2*sqrt(mean(vo*cos(w*t))^2 + mean(vo*sin(w*t))^2)
+  let a2 = 2*sqrt(mean(vo*cos(2*w*t))^2 + mean(vo*sin(2*w*t))^2)
+  let a3 = 2*sqrt(mean(vo*cos(3*w*t))^2 + mean(vo*sin(3*w*t))^2)
+  let gain = s_amp/d_amp
+  let quad_in = 1000*q_amp
+  let cin_ff = 1e15*i1_amp/(w*d_amp/2)
+  let a2_mv = 1000*a2
+  let spur = -20*log10(max(a1, a3)/a2)
+  let supply_ma = 1000*mean(isupply[first,last]) - 0.05
+  let tail_ua = 1e6*tail_final
+  let label = floor(f/1e7)
+  echo "follower_gain_$&label = $&gain"
+  echo "follower_cin_ff_$&label = $&cin_ff"
+  echo "quad_in_mv_$&label = $&quad_in"
+  echo "dout_dc_$&label = $&dout_dc"
+  echo "gate_final_$&label = $&gate_final"
+  echo "tail_ua_$&label = $&tail_ua"
+  echo "supply_ma_$&label = $&supply_ma"
+  echo "gate_settle_ns_$&label = $&gate_settle"
+  echo "tail_settle_ns_$&label = $&tail_settle"
+  echo "a2_mv_$&label = $&a2_mv"
+  echo "spur_db_$&label = $&spur"
+  if a2_mv < a2_worst
+    let a2_worst = a2_mv
+  end
+  if spur < spur_worst
+    let spur_worst = spur
+  end
 end
 
-* settling: end of the last period outside 1 % of the final value, after the edge at 1 ns
-let settle_ga = 0
-let settle_gb = 0
-let settle_tail = 0
-let p = 0
-while p < periods
-  if abs(ga[p] - ga[periods-1]) > 0.01*ga[periods-1]
-    let settle_ga = 0.5*(p + 1) - 1
-  end
-  if abs(gb[p] - gb[periods-1]) > 0.01*gb[periods-1]
-    let settle_gb = 0.5*(p + 1) - 1
-  end
-  if abs(tail[p] - tail[periods-1]) > 0.01*tail[periods-1]
-    let settle_tail = 0.5*(p + 1) - 1
-  end
-  let p = p + 1
+if failed > 0
+  echo "error: a transient failed"
+  quit 1
 end
-echo "settle_ga_ns = $&settle_ga"
-echo "settle_gb_ns = $&settle_gb"
-echo "settle_tail_ns = $&settle_tail"
-let ga_final = ga[periods-1]
-let tail_ua = 1e6*tail[periods-1]
-echo "ga_final = $&ga_final"
-echo "tail_total_ua = $&tail_ua"
-
-* tones over the last ten periods
-let first = length(time) - 2501
-let last = length(time) - 2
-let t = time[first,last]
-let w = 2*pi*2e9
-let vd = v(d1)[first,last] - v(d2)[first,last]
-let vs = v(s1)[first,last] - v(s2)[first,last]
-let vq = v(xdoubler.ga)[first,last] - v(xdoubler.gb)[first,last]
-let ind = (v(cp)[first,last] - v(d1)[first,last])/380
-let vo = v(dout)[first,last]
-let dout_dc = mean(vo)
-let vo = vo - dout_dc
-let d_amp = 2*sqrt(mean(vd*cos(w*t))^2 + mean(vd*sin(w*t))^2)
-let s_amp = 2*sqrt(mean(vs*cos(w*t))^2 + mean(vs*sin(w*t))^2)
-let q_amp = 2*sqrt(mean(vq*cos(w*t))^2 + mean(vq*sin(w*t))^2)
-let v1_amp = d_amp/2
-let i1_amp = 2*sqrt(mean(ind*cos(w*t))^2 + mean(ind*sin(w*t))^2)
-let a1 = 2*sqrt(mean(vo*cos(w*t))^2 + mean(vo*sin(w*t))^2)
-let a2 = 2*sqrt(mean(vo*cos(2*w*t))^2 + mean(vo*sin(2*w*t))^2)
-let a3 = 2*sqrt(mean(vo*cos(3*w*t))^2 + mean(vo*sin(3*w*t))^2)
-let gain = s_amp/d_amp
-let quad_in = 1000*q_amp
-let cin_ff = 1e15*i1_amp/(w*v1_amp)
-let gm_ms = 1000*mean(gm_trace[first,last])
-let a2_mv = 1000*a2
-let spur = -20*log10(max(a1, a3)/a2)
-let spur_f0 = -20*log10(a1/a2)
-let spur_3f0 = -20*log10(a3/a2)
-echo "follower_gain = $&gain"
-echo "follower_gm_ms = $&gm_ms"
-echo "follower_cin_ff = $&cin_ff"
-echo "quad_in_mv = $&quad_in"
-echo "dout_dc = $&dout_dc"
-echo "a2_mv = $&a2_mv"
-echo "spur_db = $&spur"
-echo "spur_f0_db = $&spur_f0"
-echo "spur_3f0_db = $&spur_3f0"
+echo "gate_settle_ns = $&gate_worst"
+echo "tail_settle_ns = $&tail_worst"
+echo "a2_mv = $&a2_worst"
+echo "spur_db = $&spur_worst"
 .endc
 .end

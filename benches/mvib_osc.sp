@@ -9,6 +9,7 @@ Multivibrator oscillation bench
 .param seed_sigma=4.7u
 
 * core supply alone, so that its current reads directly
+* The bias divider runs from AUX, so the disabled current is the core's own.
 Vdd supply 0 {vdd}
 Rdd supply VDD 0.5
 Vaux AUX 0 {vdd}
@@ -29,11 +30,16 @@ Vtune TUNE 0 {tune_fraction*vdd}
 Rtune TUNE VTUNE 1k
 
 * device under test
-Xbias VDD 0 VTUNE VCTL vbias
+Xbias AUX 0 VTUNE VCTL vbias
 X1 VDD 0 VCTL NB ENB D1 D2 EN mvib
 
 * followers, each loaded like the doubler's input
-Xfollow AUX 0 NB EN D1 D2 S1 S2 follower
+* The followers have their own bias master, so their enable step on the mirror
+* gates does not enter the core's frequency settling.
+IbiasF AUX NBF 50u
+XMBF NBF NBF 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+XCBF NBF 0 cap_cmim w=36.5u l=36.5u
+Xfollow AUX 0 NBF EN D1 D2 S1 S2 follower
 CA S1 GA 5p
 CB S2 GB 5p
 CAp GA 0 0.7p
@@ -50,23 +56,41 @@ set num_threads=1
 option method=gear reltol=1e-4
 save v(d1) v(d2) i(vdd) v(x1.vl) v(x1.hold)
 
+* windows after EN at 1 ns
+let early_from = 16e-9
+let early_to = 24e-9
+let late_from = 46e-9
+let late_to = 56e-9
+
 foreach point 0 0.5 1
   alterparam tune_fraction = $point
   reset
   echo "running VTUNE = $point x VDD"
-  tran 5p 51n 0 2p
+  tran 5p 57n 0 2p
   let vdiff = v(d1)-v(d2)
 
-  * late frequency over ten cycles
-  let ta = -1
-  let tb = -1
-  meas tran ta when vdiff=0 rise=1 td=40n
-  meas tran tb when vdiff=0 rise=11 td=40n
-  if ta < 0 or tb < 0
-    echo "ERROR: no late period at VTUNE = $point x VDD"
-    quit 1
+  * count whole periods inside each window
+  foreach window early late
+    let first = -1
+    let second = -1
+    meas tran first when vdiff=0 rise=1 td={$window}_from
+    meas tran second when vdiff=0 rise=2 td={$window}_from
+    if first < 0 or second < first
+      echo "ERROR: no $window period at VTUNE = $point x VDD"
+      quit 1
+    end
+    let periods = floor(0.999*({$window}_to-first)/(second-first))
+    set periods = "$&periods"
+    let rise_last = periods+1
+    set rise_last = "$&rise_last"
+    let last = -1
+    meas tran last when vdiff=0 rise=$rise_last td={$window}_from
+    if last < second
+      echo "ERROR: window $window cut short at VTUNE = $point x VDD"
+      quit 1
+    end
+    let f_{$window} = $periods/(last-first)
   end
-  let f_late = 10/(tb-ta)
 
   * final swing, core current and hold error
   let vhigh = -1
@@ -75,10 +99,10 @@ foreach point 0 0.5 1
   let vl_mean = -1
   let vl_hold = -1
   let idisabled = 1
-  meas tran vhigh max vdiff from=40n to=50n
-  meas tran vlow min vdiff from=40n to=50n
-  meas tran icore avg i(vdd) from=40n to=50n
-  meas tran vl_mean avg v(x1.vl) from=40n to=50n
+  meas tran vhigh max vdiff from=46n to=56n
+  meas tran vlow min vdiff from=46n to=56n
+  meas tran icore avg i(vdd) from=46n to=56n
+  meas tran vl_mean avg v(x1.vl) from=46n to=56n
   meas tran vl_hold avg v(x1.hold) from=0.5n to=0.9n
   meas tran idisabled avg i(vdd) from=0.5n to=0.9n
   let swing = (vhigh-vlow)/2
@@ -96,26 +120,11 @@ foreach point 0 0.5 1
     quit 1
   end
 
-  * early frequency over five cycles, from 3 ns after EN or from start-up if later
-  let early_start = 4.05e-9
-  if t90 > early_start
-    let early_start = t90
-  end
-  let tc = -1
-  let td = -1
-  meas tran tc when vdiff=0 rise=1 td=early_start
-  meas tran td when vdiff=0 rise=6 td=early_start
-  if tc < 0 or td < 0
-    echo "ERROR: no early period at VTUNE = $point x VDD"
-    quit 1
-  end
-  let f_early = 5/(td-tc)
-
   let f_ghz = f_late/1e9
   let swing_mv = swing*1000
   let icore_ma = -icore*1000
   let startup_ns = (t90-1.05e-9)*1e9
-  let settle_pct = 100*(f_early-f_late)/f_late
+  let drift_pct = 100*abs(f_early-f_late)/f_late
   let hold_error_mv = (vl_hold-vl_mean)*1000
   let idisabled_ua = -idisabled*1e6
   if $point = 0
@@ -134,7 +143,7 @@ foreach point 0 0.5 1
   echo "swing_{$label}_mv = $&swing_mv"
   echo "icore_{$label}_ma = $&icore_ma"
   echo "startup_{$label}_ns = $&startup_ns"
-  echo "settle_{$label}_pct = $&settle_pct"
+  echo "freq_drift_{$label}_pct = $&drift_pct"
   echo "hold_error_{$label}_mv = $&hold_error_mv"
 end
 

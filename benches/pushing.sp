@@ -22,8 +22,14 @@ while k < 2
   alterparam dvdd = $&step
   reset
   tran 5p 24n 0 2p
+  let out1 = -1
+  let out2 = -1
   meas tran out1 when v(LOAD)=0 rise=1 td=15n
   meas tran out2 when v(LOAD)=0 rise=21 td=15n
+  if out1 lt 0 or out2 lt 0
+    echo "error: no output tone at supply step $&step"
+    quit 1
+  end
   let fout[k] = 20 / (out2 - out1)
   let k = k + 1
 end

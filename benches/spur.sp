@@ -15,13 +15,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xvco.D1) v(xvco.D2) v(LOAD) i(Vsupply) i(Vsupplyo) v(VDD) v(VDDO)
-let points = 3
-let power = vector(points)
+let power = vector(3)
 
 * bottom, middle and top of the tuning range, enabled at 1 ns
-let k = 0
-while k < points
-  let fraction = k / (points - 1)
+foreach k 0 1 2
+  let fraction = $k / 2
   alterparam vtune_frac = $&fraction
   reset
   tran 5p 45n 0 2p
@@ -30,14 +28,19 @@ while k < points
   let vout = v(LOAD)
   let vcore = v(xvco.D1) - v(xvco.D2)
   let vcm = v(xvco.D1) + v(xvco.D2)
-  wrdata spur_$&k.dat vout vcore vcm
+  wrdata spur_{$k}.dat vout vcore vcm
 
-  * supply power in the spectrum window, IBIAS counted at VDD
+  * supply power in the spectrum window, the bias input counted at VDD
+  let pavg = -1
+  let vavg = -1
   let psupply = -i(Vsupply) * v(VDD) - i(Vsupplyo) * v(VDDO)
   meas tran pavg avg psupply from=25n to=45n
   meas tran vavg avg v(VDD) from=25n to=45n
-  let power[k] = pavg + 50e-6 * vavg
-  let k = k + 1
+  if pavg le 0 or vavg le 0
+    echo "error: no supply power at point $k"
+    quit 1
+  end
+  let power[$k] = pavg + 50e-6 * vavg
 end
 
 let power_mw = vecmax(power) * 1e3

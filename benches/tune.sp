@@ -27,10 +27,18 @@ while k < points
 
   * frequencies from crossings after start-up
   let vcore = v(xvco.D1) - v(xvco.D2)
+  let core1 = -1
+  let core2 = -1
+  let out1 = -1
+  let out2 = -1
   meas tran core1 when vcore=0 rise=1 td=15n
   meas tran core2 when vcore=0 rise=11 td=15n
   meas tran out1 when v(LOAD)=0 rise=1 td=15n
   meas tran out2 when v(LOAD)=0 rise=21 td=15n
+  if core1 lt 0 or core2 lt 0 or out1 lt 0 or out2 lt 0
+    echo "error: no core or output tone at point $&k"
+    quit 1
+  end
   let fcore[k] = 10 / (core2 - core1)
   let fout[k] = 20 / (out2 - out1)
   let ghz = fout[k] / 1e9
