@@ -1,5 +1,6 @@
 * bench sources around chirp_vco
-.param noise_sigma=2u
+* 5.8 uA held for 5 ps: 18 pA/rtHz across VL and VR, from seed_noise at tt
+.param noise_sigma=5.8u
 
 * supplies through 0.5 ohm
 Vsupply SUPPLY 0 {vdd+dvdd}
