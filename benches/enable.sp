@@ -7,13 +7,13 @@ Ourano-Chirp enable 1-0-1
 .include ../circuits/outbuf.sp
 .include ../circuits/chirp_vco.sp
 .include harness.inc
-.param dvdd=0 vtune_frac=0.5 ten=1n toff=56n tback=66n
+.param dvdd=0 vtune_frac=0.5 ten=1n toff=50n tback=80n
 .options method=gear reltol=1e-4
 
 .control
 set num_threads=1
 save v(xvco.D1) v(xvco.D2) v(xvco.NB) v(IBIAS) v(xvco.xdouble.GA) v(xvco.xdouble.GB) i(Vsupply) i(Vsupplyo)
-tran 5p 90n 0 2p
+tran 5p 105n 0 2p
 let vcore = v(xvco.D1) - v(xvco.D2)
 
 * preset every measure, so that a failed one is caught
@@ -47,8 +47,8 @@ end
 * frequency drift between the tune bench's window and a late one
 meas tran early1 when vcore=0 rise=1 td=15n
 meas tran early2 when vcore=0 rise=11 td=15n
-meas tran late1 when vcore=0 rise=1 td=45n
-meas tran late2 when vcore=0 rise=11 td=45n
+meas tran late1 when vcore=0 rise=1 td=38n
+meas tran late2 when vcore=0 rise=11 td=38n
 if nbfinal le 0 or early1 lt 0 or early2 lt 0 or late1 lt 0 or late2 lt 0
   echo "error: no oscillation after the first enable"
   quit 1
@@ -56,9 +56,9 @@ end
 let freq_drift_pct = abs((late2 - late1) / (early2 - early1) - 1) * 100
 
 * pin voltage and supply current while disabled
-meas tran vbias_off max v(IBIAS) from=57n to=66n
-meas tran ioff avg i(Vsupply) from=62n to=66n
-meas tran iooff avg i(Vsupplyo) from=62n to=66n
+meas tran vbias_off max v(IBIAS) from=51n to=80n
+meas tran ioff avg i(Vsupply) from=74n to=80n
+meas tran iooff avg i(Vsupplyo) from=74n to=80n
 if vbias_off lt 0 or ioff gt 0 or iooff gt 0
   echo "error: disabled state not measured"
   quit 1
@@ -66,15 +66,15 @@ end
 let vibias_off_v = vbias_off
 let idle_ua = -(ioff + iooff) * 1e6
 
-* second start-up, to 90% of the swing at 85 to 90 ns
-meas tran swing max vcore from=85n to=90n
+* second start-up, to 90% of the swing at 100 to 105 ns
+meas tran swing max vcore from=100n to=105n
 let level = 0.9 * swing
-meas tran tsecond when vcore=level rise=1 td=66.1n
+meas tran tsecond when vcore=level rise=1 td=80.1n
 if swing le 0 or tsecond lt 0
   echo "error: no second start-up"
   quit 1
 end
-let restart_ns = (tsecond - 66.1n) * 1e9
+let restart_ns = (tsecond - 80.1n) * 1e9
 
 echo "nb_settle_ns = $&nb_settle_ns"
 echo "freq_drift_pct = $&freq_drift_pct"

@@ -28,9 +28,6 @@ Cload DOUT 0 100f
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(d1) v(d2) v(s1) v(s2) v(dout) v(cp) v(xdoubler.ga) v(xdoubler.gb) i(vsupply)
-save @n.xdoubler.xquad.xmt1.nsg13_lv_nmos[ids] @n.xdoubler.xquad.xmt2.nsg13_lv_nmos[ids]
-
 * disabled supply current from the operating point, EN still low
 op
 if length(v(s1)) < 1
@@ -40,29 +37,32 @@ end
 let idle = -1e6*i(vsupply) - 50
 echo "idle_ua = $&idle"
 
-let failed = 0
-let gate_worst = 0
-let tail_worst = 0
-let a2_worst = 1e3
-let spur_worst = 1e3
+* worst cases kept as variables, since every transient opens a new plot
+set failed = 0
+set gate_worst = 0
+set tail_worst = 0
+set a2_worst = 1e3
+set spur_worst = 1e3
 foreach freq 1.7e9 2e9 2.25e9
   alterparam f0 = $freq
   reset
-  let f = $freq
-  let period = 1/f
-  let step = period/250
+  save v(d1) v(d2) v(s1) v(s2) v(dout) v(cp) v(xdoubler.ga) v(xdoubler.gb) i(vsupply)
+  save @n.xdoubler.xquad.xmt1.nsg13_lv_nmos[ids] @n.xdoubler.xquad.xmt2.nsg13_lv_nmos[ids]
   echo "running f0 = $freq Hz"
+  let step = 1/($freq*250)
   tran $&step 31n 0 $&step
   if length(time) < 100
-    let failed = 1
+    set failed = 1
   end
   let itail = @n.xdoubler.xquad.xmt1.nsg13_lv_nmos[ids] + @n.xdoubler.xquad.xmt2.nsg13_lv_nmos[ids]
   let vgate = (v(xdoubler.ga) + v(xdoubler.gb))/2
   let isupply = -i(vsupply)
   linearize v(d1) v(d2) v(s1) v(s2) v(dout) v(cp) v(xdoubler.ga) v(xdoubler.gb) itail vgate isupply
+  let f = $freq
+  let period = 1/f
 
   * average the gate bias and the tail current over each period
-  let periods = floor(31n/period) - 1
+  let periods = floor(31e-9/period) - 1
   let gate = vector(periods)
   let tail = vector(periods)
   let p = 0
@@ -75,7 +75,7 @@ foreach freq 1.7e9 2e9 2.25e9
   end
 
   * settling after the EN edge, final values from the last 4 ns
-  let count = floor(4n/period)
+  let count = floor(4e-9/period)
   let gate_final = mean(gate[periods-count,periods-1])
   let tail_final = mean(tail[periods-count,periods-1])
   let gate_settle = 0
@@ -83,18 +83,18 @@ foreach freq 1.7e9 2e9 2.25e9
   let p = 0
   while p < periods
     if abs(gate[p] - gate_final) > 0.01*gate_final
-      let gate_settle = 1e9*((p + 1)*period - 1n)
+      let gate_settle = 1e9*((p + 1)*period - 1e-9)
     end
     if abs(tail[p] - tail_final) > 0.01*tail_final
-      let tail_settle = 1e9*((p + 1)*period - 1n)
+      let tail_settle = 1e9*((p + 1)*period - 1e-9)
     end
     let p = p + 1
   end
-  if gate_settle > gate_worst
-    let gate_worst = gate_settle
+  if gate_settle > $gate_worst
+    set gate_worst = "$&gate_settle"
   end
-  if tail_settle > tail_worst
-    let tail_worst = tail_settle
+  if tail_settle > $tail_worst
+    set tail_worst = "$&tail_settle"
   end
 
   * tones over the last ten periods
@@ -135,21 +135,21 @@ foreach freq 1.7e9 2e9 2.25e9
   echo "tail_settle_ns_$&label = $&tail_settle"
   echo "a2_mv_$&label = $&a2_mv"
   echo "spur_db_$&label = $&spur"
-  if a2_mv < a2_worst
-    let a2_worst = a2_mv
+  if a2_mv < $a2_worst
+    set a2_worst = "$&a2_mv"
   end
-  if spur < spur_worst
-    let spur_worst = spur
+  if spur < $spur_worst
+    set spur_worst = "$&spur"
   end
 end
 
-if failed > 0
+if $failed > 0
   echo "error: a transient failed"
   quit 1
 end
-echo "gate_settle_ns = $&gate_worst"
-echo "tail_settle_ns = $&tail_worst"
-echo "a2_mv = $&a2_worst"
-echo "spur_db = $&spur_worst"
+echo "gate_settle_ns = $gate_worst"
+echo "tail_settle_ns = $tail_worst"
+echo "a2_mv = $a2_worst"
+echo "spur_db = $spur_worst"
 .endc
 .end

@@ -30,12 +30,12 @@ Vtune TUNE 0 {tune_fraction*vdd}
 Rtune TUNE VTUNE 1k
 
 * device under test
-Xbias AUX 0 VTUNE VCTL vbias
+Xbias AUX 0 ENB VTUNE VCTL vbias
 X1 VDD 0 VCTL NB ENB D1 D2 EN mvib
 
 * followers, each loaded like the doubler's input
-* The followers have their own bias master, so their enable step on the mirror
-* gates does not enter the core's frequency settling.
+* The followers get their own bias master here. On a shared NB their enable step
+* moves NB by 16 mV (tt), which the whole-circuit enable testbench covers.
 IbiasF AUX NBF 50u
 XMBF NBF NBF 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 XCBF NBF 0 cap_cmim w=36.5u l=36.5u

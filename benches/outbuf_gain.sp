@@ -20,7 +20,7 @@ Rs SRC DOUT 250
 XDUT VDD 0 NB EN DOUT OUT outbuf
 
 * bias-tee, pad and load
-Lbt VDDO OUT 100n
+Lbt VDDO OUT 20n
 Cpad OUT 0 150f
 Cbt OUT OL 100p
 Vm OL OLR 0
@@ -43,6 +43,7 @@ let g34 = g[180]
 let g45 = g[290]
 let g49 = g[330]
 let flat = vecmax(g[160,340]) - vecmin(g[160,340])
+let gband = vecmin(g[180,290])
 
 * f0 against 2f0: f = 1.6g + 10 MHz * n, f/2 sits at index n/2 - 80
 let n = 160
@@ -59,6 +60,7 @@ end
 echo "gain_3g4_db = $&g34"
 echo "gain_4g5_db = $&g45"
 echo "gain_4g9_db = $&g49"
+echo "gain_band_min_db = $&gband"
 echo "flatness_db = $&flat"
 echo "f0_excess_db = $&worst"
 quit 0

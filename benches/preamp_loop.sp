@@ -27,7 +27,7 @@ Vi G FB DC 0 AC 1
 Ii 0 G DC 0 AC 0
 
 * bias-tee, pad and load
-Lbt VDDO OUT 100n
+Lbt VDDO OUT 20n
 Cpad OUT 0 150f
 Cbt OUT OL 100p
 Rl OL 0 50

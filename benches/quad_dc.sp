@@ -5,14 +5,14 @@
 Vsupply SUPPLY 0 {vdd}
 Rsupply SUPPLY VDD 0.5
 
-* tail gate from a diode as in the doubler, 80 uA for a quarter tail
-Itail VDD NT 80u
-XMT NT NT 0 0 sg13_lv_nmos w=16u l=2u ng=2
+* tails enabled, as in the doubler
+Venable NT 0 {vdd}
 
-* gate bias from the doubler's replica stack at 3.75 uA
-Igate VDD VG 3.75u
-XMR VG VG XV 0 sg13_lv_nmos w=2u l=0.25u
-XMX XV XV 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
+* gate bias from a copy of the doubler's stack at 450 uA
+Igate VDD VG 450u
+XMR VG VG YV 0 sg13_lv_nmos w=140u l=0.25u ng=28
+XMS YV NT XV 0 sg13_lv_nmos w=60u l=0.13u ng=12
+XMX XV XV 0 0 sg13_lv_nmos w=200u l=0.5u ng=40
 
 * differential gate voltage around the bias
 Vdiff GA GB 0

@@ -23,7 +23,7 @@ Vtune TUNE 0 {tune_fraction*vdd}
 Rtune TUNE VTUNE 1k
 
 * device under test
-Xbias VDD 0 VTUNE VCTL vbias
+Xbias VDD 0 ENB VTUNE VCTL vbias
 X1 VDD 0 VCTL NB ENB D1 D2 EN mvib
 
 * probe current across the timing nodes

@@ -16,7 +16,7 @@ XMIN ENB EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 * 4u/2u: drives the header gate in under 100 ps
 
 * blocks
-Xtune VDD VSS VTUNE VCTL vbias
+Xtune VDD VSS ENB VTUNE VCTL vbias
 Xcore VDD VSS VCTL NB ENB D1 D2 EN mvib
 Xfollow VDD VSS NB EN D1 D2 S1 S2 follower
 Xdouble VDD VSS NB EN S1 S2 DOUT doubler

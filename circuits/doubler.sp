@@ -1,58 +1,59 @@
 * Frequency doubler
 .subckt doubler VDD VSS NB EN S1 S2 DOUT
 
-* input coupling, bottom plates on the gate side
-* 58u x 58u: 5 pF, 0.85 of S1 reaches GA past the bottom plate and the quad
-XCA S1 GA cap_cmim w=58u l=58u
-XCB S2 GB cap_cmim w=58u l=58u
-XCAp GA VSS cparasitic c=600f
-XCBp GB VSS cparasitic c=600f
+* input coupling, bottom plates on the follower side
+* 15.5u x 15.5u: 0.36 pF against about 0.11 pF of quad gate. A larger coupling
+* needs more charge from the gate bias stack after EN and slows its settling.
+XCA GA S1 cap_cmim w=15.5u l=15.5u
+XCB GB S2 cap_cmim w=15.5u l=15.5u
+XCAp S1 VSS cparasitic c=43f
+XCBp S2 VSS cparasitic c=43f
 
 * gate bias resistors
-* 2 kohm: 3 % loss on the followers, corner 16 MHz
-XRA GA VG VSS rsil w=0.5u l=145u b=0
-XRB GB VG VSS rsil w=0.5u l=145u b=0
+* 300 ohm: the common-mode error left on the couplings at enable decays through
+* 150 ohm and the stack, and 0.84 of the coupled signal is kept at 1.7 GHz
+XRA GA VG VSS rsil w=1u l=42u b=0
+XRB GB VG VSS rsil w=1u l=42u b=0
 
-* gate bias, never switched
-* The stack sources only 3.75 uA, so a common-mode step at S1 and S2 at enable
-* takes tens of ns to recover through XRA and XRB.
-* 0.3u/0.5u: 3.75 uA from NB (tt)
-XMV1 PV NB VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XMV2 PV PV VDD VDD sg13_lv_pmos w=1u l=0.5u
-XMV3 VG PV VDD VDD sg13_lv_pmos w=1u l=0.5u
-* 2u/0.25u: density of M1 at rest, so the tails see about the drop of XMV5
-XMV4 VG VG XV VSS sg13_lv_nmos w=2u l=0.25u
-XMV5 XV XV VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
-XCV VG VSS cap_cmim w=30u l=30u
-XCVp VG VSS cparasitic c=150f
+* gate bias stack
+* VG is one quad VGS above the diode XMV3, which sets the tails' voltage, so the
+* tail current tracks the stack across corners. The stack is the only thing that
+* holds VG, and its 280 ohm (tt) sets how fast the quad gates settle after EN.
+* 140u/0.25u: one pair's width, near the quad's density at 440 uA
+XMV1 VG VG YV VSS sg13_lv_nmos w=140u l=0.25u ng=28
+* 60u/0.13u: 20 mV (tt)
+XMV2 YV EN ZV VSS sg13_lv_nmos w=60u l=0.13u ng=12
+* 200u/0.5u: 0.33 V at 440 uA, gm 7.5 mS
+XMV3 ZV ZV VSS VSS sg13_lv_nmos w=200u l=0.5u ng=40
 
-* tail bias
-* 1.6u/0.5u: 20 uA from NB (tt)
-XMN1 YN NB VSS VSS sg13_lv_nmos w=1.6u l=0.5u
-XMN2 PN EN YN VSS sg13_lv_nmos w=2u l=0.13u
-XMN3 PN PN VDD VDD sg13_lv_pmos w=4u l=0.5u
-XMN4 NT PN VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4
-* 16u/2u: a quarter of one tail
-XMN5 NT NT VSS VSS sg13_lv_nmos w=16u l=2u ng=2
+* stack current
+* PU is biased at 1 uA whatever EN does, so it never settles. With the stack
+* switched off, XMU pulls VG to VDD at no current, and at enable the stack only
+* has to sink, which it does hard.
+* 100u/0.5u: 440 uA at tt, 310 uA at ss_cold
+XMU VG PU VDD VDD sg13_lv_pmos w=100u l=0.5u ng=20
+XMUD PU PU VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XMUN PU NB VSS VSS sg13_lv_nmos w=0.16u l=1u
+* 16 pF: holds PU against XMU's drain step at enable
+XCU PU VDD cap_cmim w=104u l=104u
 
 * load
-* 250 ohm: 2f0 pole near 4 GHz with 150 fF at DOUT
-XRL VDD DOUT VSS rsil w=2u l=71u b=0
+* 480 ohm: about 200 ohm at 4.5 GHz with the buffer's 100 fF and the quad drains
+XRL VDD DOUT VSS rsil w=2u l=136u b=0
 
-Xquad VDD VSS GA GB NT DOUT quad
+* tails are switched by EN itself
+Xquad VDD VSS GA GB EN DOUT quad
 
 * wire loads
 XCw1 S1 VSS cparasitic c=3f
 XCw2 S2 VSS cparasitic c=3f
 XCw3 GA VSS cparasitic c=3f
 XCw4 GB VSS cparasitic c=3f
-XCw5 VG VSS cparasitic c=3f
-XCw6 PV VSS cparasitic c=1f
-XCw7 XV VSS cparasitic c=1f
-XCw8 YN VSS cparasitic c=1f
-XCw9 PN VSS cparasitic c=2f
-XCw10 NT VSS cparasitic c=3f
-XCw11 DOUT VSS cparasitic c=3f
-XCw12 NB VSS cparasitic c=3f
-XCw13 EN VSS cparasitic c=2f
+XCw5 VG VSS cparasitic c=5f
+XCw6 YV VSS cparasitic c=2f
+XCw7 ZV VSS cparasitic c=2f
+XCw8 PU VSS cparasitic c=2f
+XCw9 DOUT VSS cparasitic c=3f
+XCw10 NB VSS cparasitic c=3f
+XCw11 EN VSS cparasitic c=3f
 .ends doubler
