@@ -1,4 +1,6 @@
-outbuf gain from DOUT to the 50 ohm load
+outbuf gain from the quad's drains to the 50 ohm load
+.include ../circuits/quad.sp
+.include ../circuits/doubler.sp
 .include ../circuits/outbuf.sp
 
 * supplies and bias
@@ -13,9 +15,12 @@ XMB NB NB 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 XCnb NB 0 cap_cmim w=20u l=20u
 Ven EN 0 {vdd}
 
-* doubler output, 250 ohm source at its DC
-Vs SRC 0 DC {0.8*vdd} AC 1
-Rs SRC DOUT 250
+* The doubler sits at rest with its followers as DC sources, and an AC current into DOUT
+* stands for the quad's output current, so DOUT carries its real load and capacitance.
+Vs1 S1 0 0.5
+Vs2 S2 0 0.5
+Xdbl VDD 0 NB EN S1 S2 DOUT doubler
+Iq 0 DOUT DC 0 AC 1
 
 XDUT VDD 0 NB EN DOUT OUT outbuf
 
@@ -28,40 +33,44 @@ Rl OLR 0 50
 
 .control
 set num_threads=1
-save i(vm)
+save i(vm) v(dout)
 
-* sweep 1.6 to 5.2 GHz in 10 MHz steps
-ac lin 361 1.6g 5.2g
-let g = db(i(vm))
-if length(g) lt 361
+* sweep 1.6 to 5.6 GHz in 10 MHz steps
+ac lin 401 1.6g 5.6g
+if length(frequency) lt 401
   echo "error: ac sweep incomplete"
   quit 1
 end
+* gv: load current over the voltage at the quad's drains, dB re 1 S
+* gi: load current over the quad's output current, dB
+let gv = db(i(vm)/v(dout))
+let gi = db(i(vm))
 
-* gain in dB re 1 S
-let g34 = g[180]
-let g45 = g[290]
-let g49 = g[330]
-let flat = vecmax(g[160,340]) - vecmin(g[160,340])
-let gband = vecmin(g[180,290])
+let gv34 = gv[180]
+let gv45 = gv[290]
+let gv55 = gv[390]
+let gi34 = gi[180]
+let gi45 = gi[290]
+let gi55 = gi[390]
 
-* f0 against 2f0: f = 1.6g + 10 MHz * n, f/2 sits at index n/2 - 80
+* f0 against 2f0 for 2f0 from 3.2 to 5.2 GHz: f = 1.6g + 10 MHz * n, f/2 at index n/2 - 80
 let n = 160
 let worst = -1000
 while n le 360
   let k = n/2 - 80
-  let e = g[k] - g[n]
+  let e = gv[k] - gv[n]
   if e gt worst
     let worst = e
   end
   let n = n + 2
 end
 
-echo "gain_3g4_db = $&g34"
-echo "gain_4g5_db = $&g45"
-echo "gain_4g9_db = $&g49"
-echo "gain_band_min_db = $&gband"
-echo "flatness_db = $&flat"
+echo "gain_3g4_db = $&gv34"
+echo "gain_4g5_db = $&gv45"
+echo "gain_5g5_db = $&gv55"
+echo "current_gain_3g4_db = $&gi34"
+echo "current_gain_4g5_db = $&gi45"
+echo "current_gain_5g5_db = $&gi55"
 echo "f0_excess_db = $&worst"
 quit 0
 .endc

@@ -1,4 +1,6 @@
 outbuf preamplifier loop gain
+.include ../circuits/quad.sp
+.include ../circuits/doubler.sp
 .include ../circuits/outbuf.sp
 
 * supplies and bias
@@ -13,16 +15,16 @@ XMB NB NB 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 XCnb NB 0 cap_cmim w=20u l=20u
 Ven EN 0 {vdd}
 
-* doubler output, 250 ohm source at its DC
-Vs SRC 0 DC {0.8*vdd}
-Rs SRC DOUT 250
+* the doubler at rest drives DOUT, its followers as DC sources
+Vs1 S1 0 0.5
+Vs2 S2 0 0.5
+Xdbl VDD 0 NB EN S1 S2 DOUT doubler
 
 * outbuf opened between the feedback branch and the preamplifier gate
 XI DOUT G 0 outbuf_input
-XP VDD 0 EN NB G O1 VC outbuf_preamp
+XP VDD 0 EN G O1 outbuf_preamp
 XF O1 FB 0 outbuf_feedback
-XD VDD 0 VC O1 O2 outbuf_driver
-XO VDD 0 NB EN O2 OUT outbuf_output
+XO VDD 0 EN O1 OUT outbuf_output
 Vi G FB DC 0 AC 1
 Ii 0 G DC 0 AC 0
 

@@ -109,23 +109,32 @@ def power_dbm(amplitude, load=LOAD_OHM):
     return 10.0 * math.log10(amplitude ** 2 / (2.0 * load) / 1e-3)
 
 
-def startup_time(time, value, enable, final_start):
-    """Time from enable until the envelope last rose through 90% of its final value."""
-    centred = value - np.mean(value[time >= final_start])
-    magnitude = np.abs(centred)
-    peaks = np.nonzero((magnitude[1:-1] >= magnitude[:-2]) & (magnitude[1:-1] > magnitude[2:]))[0] + 1
-    peaks = peaks[time[peaks] >= enable]
-    if len(peaks) < 2 * MIN_CYCLES:
-        raise RecordError("too few swings to find the start-up envelope")
-    final = np.median(magnitude[peaks[time[peaks] >= final_start]])
+def startup_time(time, value, enable, final_start, frequency):
+    """Time from enable until the output tone's amplitude last rose through 90% of its final value.
+
+    The amplitude is demodulated period by period at the output tone's frequency. Peak picking
+    doesn't serve: a strong 4f0 term puts a second, lower peak in every period, and the
+    bias-tee's settling after enable adds a slow swing larger than the tone itself.
+    """
+    period = 1.0 / frequency
+    count = int((time[-1] - enable) / period)
+    if count < 2 * MIN_CYCLES:
+        raise RecordError("too few periods to find the start-up envelope")
+    steps = 4 * MIN_SAMPLES_PER_CYCLE
+    starts = enable + period * np.arange(count)
+    grid = starts[:, None] + period * np.arange(steps)[None, :] / steps
+    sampled = np.interp(grid, time, value)
+    phase = np.exp(-2j * np.pi * np.arange(steps) / steps)
+    amplitude = 2.0 * np.abs(np.mean(sampled * phase[None, :], axis=1))
+    final = np.median(amplitude[starts >= final_start])
     if not final > 0:
         raise RecordError("no swing in the final window")
-    low = np.nonzero(magnitude[peaks] < 0.9 * final)[0]
+    low = np.nonzero(amplitude < 0.9 * final)[0]
     if len(low) == 0:
         return 0.0
-    if low[-1] + 1 >= len(peaks):
-        raise RecordError("envelope below 90% at the end of the record")
-    return time[peaks[low[-1] + 1]] - enable
+    if low[-1] + 1 >= len(amplitude):
+        raise RecordError("amplitude below 90% at the end of the record")
+    return starts[low[-1] + 1] - enable
 
 
 def measure(record, enable, settle):
@@ -143,7 +152,7 @@ def measure(record, enable, settle):
         "f0_ghz": frequency / 1e9,
         "spur_rejection_db": spur_rejection_db(levels),
         "pout_dbm": power_dbm(levels[2]),
-        "startup_ns": startup_time(time, record["vout"], enable, settle) * 1e9,
+        "startup_ns": startup_time(time, record["vout"], enable, settle, 2.0 * frequency) * 1e9,
     }
     if "vcm" in record:
         core = harmonic_levels(time, record["vcore"], frequency, settle, orders=(1,))

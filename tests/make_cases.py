@@ -61,6 +61,16 @@ def main():
     write("ramp.dat", {"time": time, "vout": envelope * tones(time, f0, (0.0, 0.1, 0.0)),
                        "vcore": fast * core + 1e-6 * np.sin(2 * np.pi * 0.9e9 * time)})
 
+    # start-up of an output with a strong 4f0 term: each period has a second, lower peak
+    fourth = 0.1 * np.sin(2 * np.pi * 2 * f0 * time + 1.1) + 0.04 * np.sin(2 * np.pi * 4 * f0 * time + 0.2)
+    write("ramp_fourth.dat", {"time": time, "vout": envelope * fourth,
+                              "vcore": fast * core + 1e-6 * np.sin(2 * np.pi * 0.9e9 * time)})
+
+    # start-up under the bias-tee's settling: a slow swing twice the tone's final amplitude
+    step = 0.2 * np.exp(-np.clip(time - 1e-9, 0.0, None) / 0.5e-9) * (time >= 1e-9)
+    write("ramp_step.dat", {"time": time, "vout": envelope * tones(time, f0, (0.0, 0.1, 0.0)) + step,
+                            "vcore": fast * core + 1e-6 * np.sin(2 * np.pi * 0.9e9 * time)})
+
     # broken records
     short = time[time <= 5e-9]
     write("short.dat", {"time": short, "vout": tones(short, f0, (0.0, 0.1, 0.0)),

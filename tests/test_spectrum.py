@@ -36,8 +36,9 @@ def test_frequency_not_off_by_two():
     assert figures("levels.dat")["f0_ghz"] == pytest.approx(2.0, rel=1e-3)
 
 
-def test_startup():
-    assert figures("ramp.dat")["startup_ns"] == pytest.approx(9.0, abs=0.3)
+@pytest.mark.parametrize("name", ["ramp.dat", "ramp_fourth.dat", "ramp_step.dat"])
+def test_startup(name):
+    assert figures(name)["startup_ns"] == pytest.approx(9.0, abs=0.3)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
