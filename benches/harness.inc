@@ -1,6 +1,6 @@
 * bench sources around chirp_vco
-* 5.8 uA held for 5 ps: 18 pA/rtHz across VL and VR, from seed_noise at tt
-.param noise_sigma=5.8u
+* 5.6 uA held for 5 ps: 17.7 pA/rtHz across VL and VR, from seed_noise at tt
+.param noise_sigma=5.6u
 
 * supplies through 0.5 ohm
 Vsupply SUPPLY 0 {vdd+dvdd}

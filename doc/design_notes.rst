@@ -25,10 +25,72 @@ open-drain stage) lost 6 dB from 2 to 5 GHz and gave 6 dB more gain at f0 than a
 preamplifier's output carried about 200 fF against 600 ohm, so its loop gain fell below one at
 1.6 GHz. Attempts are recorded in ``runs/outbuf_attempts.rst``.
 
+Output power 11 dB short
+------------------------
+
+The second and third buffers met the f0 row with a 47 fF input coupling into the low impedance of
+the shunt-feedback gate, which lost 15 dB at 4 GHz, and ended near -22 dBm at mid-band. A probe of
+the whole circuit at tt showed the rest of the loss ahead of the buffer: 189 mV at the quad's gates
+gave only 27 mV of 2f0 on the doubler's 480 ohm load. The buffer now drives the open-drain stage's
+gate directly from the preamplifier's output, with 0.62 pF of input coupling, and the doubler's load
+is 1.2 kohm. Mid-band power rose to -13.9 dBm (``spur`` at tt). Holding the f0 row as well costs
+about 4 dB at 5.5 GHz, so that row is now missed and listed.
+
+Cascode gate moving with the output
+-----------------------------------
+
+With 40 fF on the preamplifier's cascode gate, its diode stack left the gate free at 2f0. The gate
+followed O1 through the cascode's gate-drain and gate-source capacitance, and O1's resistance fell
+from the load's 600 ohm to about 250 ohm. A 0.16 pF bypass holds it. A 0.62 pF bypass, tried
+first, slowed the cascode's turn-on so that O1 sat at VDD for 2 ns while the output cascode was
+already on, which drew a 17 mA burst from VDDO at every enable.
+
+Pull-up current while disabled
+------------------------------
+
+The ``vbias`` pull-up that centres the band drew 46 uA from VDD with EN low and took the disabled
+current over its 20 uA row. A PMOS switch driven by ENB in series with the pull-up removes it
+(``enable``: 6.8 uA at tt).
+
+Core frequency drifting after enable
+------------------------------------
+
+With XL and XR returned through 5 kohm to the replica node, the varactor's coupling capacitors
+(11.8 pF) recovered from the step at enable with a 59 ns time constant, so the frequency 15 ns after
+EN was 3.2% off its final value. Returning XL and XR through 1.5 kohm to VL and VR, so that they
+follow the running mean of the core's own outputs, and 3.8 pF couplings bring the drift to 0.2%
+(``mvib_attempts.rst``, attempt 7). The varactor's bias then follows VDD, which is why supply
+pushing stays high.
+
+Core devices in triode at ss_cold
+---------------------------------
+
+At 1.08 V and -20 C the core's M3 and M4 sat in triode (VDS 0.107 V against a VDSAT of 0.158 V),
+so the top of the band barely started. A wider header (120u) and drain switches (30u), a shared
+22 ohm source resistor, 80u M3 and M4 and 100 fF cross capacitors restored the headroom and the
+loop gain (``mvib_attempts.rst``, attempt 4). Start-up at the top of the band at ss_cold is now
+4.5 ns in ``mvib_osc``.
+
 Slow doubler bias after enable
 ------------------------------
 
 In the first doubler, the quad's gate bias took 120 to 190 ns and the tail current 27 to 180 ns
 to settle after EN. The followers' outputs S1 and S2 stepped down by about 0.5 V at enable and
 the step reached GA and GB through the 5 pF couplings, while the gate bias source could only
-source 3.75 uA. The tail mirror's diode also had to recharge from zero.
+source 3.75 uA. The tail mirror's diode also had to recharge from zero. The tails are now EN
+switches over rsil, the couplings 0.36 pF, and the gate bias a stack that is pulled to VDD while
+disabled and only sinks at enable (``drive_attempts.rst``, attempt 8): 1.9 ns at tt.
+
+Follower legs kicking the shared bias
+-------------------------------------
+
+The follower legs release about 50 fC of channel charge onto their gates when EN rises. On the
+shared NB this was a 16 mV step that took 10 ns to recover, and the quad's gate bias and tail
+current followed it. The legs now take NB through 20 kohm and 4 pF of their own.
+
+Start-up burst in the output stage
+----------------------------------
+
+In the third buffer the output stage's gate bias started at VDD after enable and the output
+current overshot three times its final value. Holding that bias a threshold below VDD while
+disabled removed the overshoot. The fourth buffer has no separate bias for that gate.
