@@ -110,22 +110,29 @@ def power_dbm(amplitude, load=LOAD_OHM):
 
 
 def startup_time(time, value, enable, final_start, frequency):
-    """Time from enable until the output tone's amplitude last rose through 90% of its final value.
+    """Time from enable until the 2f0 amplitude last rose through 90% of its final value.
 
-    The amplitude is demodulated period by period at the output tone's frequency. Peak picking
-    doesn't serve: a strong 4f0 term puts a second, lower peak in every period, and the
-    bias-tee's settling after enable adds a slow swing larger than the tone itself.
+    Each period of f0 after enable is fitted by least squares with an offset, a slope and the
+    f0, 2f0 and 3f0 tones, and the 2f0 amplitude is taken from the fit. The offset and slope
+    absorb the bias-tee's settling after enable, which is larger than the tone itself, and the
+    f0 and 3f0 terms keep a mismatch spur from beating against 2f0. Peak picking doesn't serve:
+    a strong 4f0 term puts a second, lower peak in every period.
     """
     period = 1.0 / frequency
     count = int((time[-1] - enable) / period)
-    if count < 2 * MIN_CYCLES:
+    if count < MIN_CYCLES:
         raise RecordError("too few periods to find the start-up envelope")
     steps = 4 * MIN_SAMPLES_PER_CYCLE
+    local = np.arange(steps) / steps
+    angle = 2 * np.pi * local
+    basis = np.column_stack([np.ones(steps), local - 0.5,
+                             np.cos(angle), np.sin(angle),
+                             np.cos(2 * angle), np.sin(2 * angle),
+                             np.cos(3 * angle), np.sin(3 * angle)])
     starts = enable + period * np.arange(count)
-    grid = starts[:, None] + period * np.arange(steps)[None, :] / steps
-    sampled = np.interp(grid, time, value)
-    phase = np.exp(-2j * np.pi * np.arange(steps) / steps)
-    amplitude = 2.0 * np.abs(np.mean(sampled * phase[None, :], axis=1))
+    sampled = np.interp(starts[:, None] + period * local[None, :], time, value)
+    coefficients = np.linalg.lstsq(basis, sampled.T, rcond=None)[0]
+    amplitude = np.hypot(coefficients[4], coefficients[5])
     final = np.median(amplitude[starts >= final_start])
     if not final > 0:
         raise RecordError("no swing in the final window")
@@ -152,7 +159,7 @@ def measure(record, enable, settle):
         "f0_ghz": frequency / 1e9,
         "spur_rejection_db": spur_rejection_db(levels),
         "pout_dbm": power_dbm(levels[2]),
-        "startup_ns": startup_time(time, record["vout"], enable, settle, 2.0 * frequency) * 1e9,
+        "startup_ns": startup_time(time, record["vout"], enable, settle, frequency) * 1e9,
     }
     if "vcm" in record:
         core = harmonic_levels(time, record["vcore"], frequency, settle, orders=(1,))

@@ -38,9 +38,9 @@ XMUN PU NB VSS VSS sg13_lv_nmos w=0.16u l=1u
 XCU PU VDD cap_cmim w=104u l=104u
 
 * load
-* 1.2 kohm: the quad drains and the buffer's input, about 100 fF, set DOUT's impedance at
-* 2f0 (330 ohm at 4.5 GHz); the load sets it at f0, so a higher one only lifts f0
-XRL VDD DOUT VSS rsil w=1u l=171u b=0
+* 966 ohm: the quad drains and the buffer's input set DOUT's impedance at 2f0, and the load
+* sets it at f0, so a higher one lifts f0 more than 2f0
+XRL VDD DOUT VSS rsil w=1u l=138u b=0
 
 * tails are switched by EN itself
 Xquad VDD VSS GA GB EN DOUT quad

@@ -1,13 +1,14 @@
 * Ourano-Chirp output buffer
 * A cascode preamplifier with shunt feedback drives the open-drain cascode directly: O1 is M3's
-* gate. The feedback holds G at O1's DC, so M3 sits at M1's VGS and carries W3/W1 times M1's
-* current, a mirror with no coupling capacitor and no bias network on the output stage's gate.
+* gate. The feedback holds G at O1's DC, so M3's VGS is M1's plus M1's degeneration drop, and
+* M3 tracks M1 with no coupling capacitor and no bias network on its gate.
 * NB is not used by this cut; the port stays for the block's port list.
 
 * Input coupling
 .subckt outbuf_input DOUT G VSS
-* 0.62 pF against about 50 fF of M1 gate: 0.9 of DOUT reaches G
-XCi G DOUT cap_cmim w=20u l=20u
+* 9u x 9u, about 130 fF: with the gate's feedback resistance it is the high-pass that keeps the
+* gain at f0 below the gain at 2f0 at every corner
+XCi G DOUT cap_cmim w=9u l=9u
 * bottom plate on G, so DOUT, the doubler's 1.2 kohm node, carries the least capacitance
 XCip G VSS cparasitic c=15f
 XCwd DOUT VSS cparasitic c=3f
@@ -32,16 +33,19 @@ XMc2 X1 X1 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=1
 * leaves O1 at VDD while M4 turns on: 0.62 pF gave a 17 mA output burst at enable.
 XCc VC VSS cap_cmim w=10u l=10u
 
-* 30u/0.13u: 1.24 mA at VGS = 0.69 V (tt), gm 10 mS
-XM1 N1 G VSS VSS sg13_lv_nmos w=30u l=0.13u ng=10
-* 36u/0.13u cascode: N1 at 0.31 V keeps M1 saturated
-XM2 O1 VC N1 VSS sg13_lv_nmos w=36u l=0.13u ng=12
-* 406 ohm: sets M1's current from VDD - VGS, and with about 190 fF on O1 (M3 is 150 fF of it)
-* a pole near 2 GHz; a higher load gains at f0 but not at 2f0
-XRL VDD O1 VSS rsil w=0.5u l=29u b=0
+* 48u/0.13u: 1.94 mA (tt), 1.41 mA (ss_cold)
+XM1 N1 G S1 VSS sg13_lv_nmos w=48u l=0.13u ng=16
+* 34 ohm with 2.6 pF: halves the gain below 1.8 GHz, a zero that lifts 2f0 over f0
+XRs S1 VSS VSS rsil w=2u l=9.85u b=0
+XCs S1 VSS cap_cmim w=41u l=41u
+* 66u/0.13u cascode: N1 at 0.33 V keeps M1 saturated
+XM2 O1 VC N1 VSS sg13_lv_nmos w=66u l=0.13u ng=22
+* 210 ohm: sets M1's current from VDD - VGS, and with about 120 fF on O1 a pole near 6 GHz
+XRL VDD O1 VSS rsil w=0.5u l=15u b=0
 
 XCwg G VSS cparasitic c=3f
 XCwn N1 VSS cparasitic c=2f
+XCws S1 VSS cparasitic c=3f
 XCwo O1 VSS cparasitic c=4f
 XCwc VC VSS cparasitic c=2f
 XCwx X1 VSS cparasitic c=1f
@@ -51,16 +55,16 @@ XCwv EV VSS cparasitic c=1f
 
 * Shunt feedback, also the gate bias
 .subckt outbuf_feedback O1 G VSS
-* 1.64 kohm: loop gain 3.6 at DC, crossing near 1.2 GHz, so the loop sets the DC and leaves 2f0
-XRf O1 G VSS rsil w=0.5u l=117u b=0
+* 0.98 kohm: sets G's DC, and its low gate resistance makes the input coupling a high-pass
+XRf O1 G VSS rsil w=0.5u l=70u b=0
 .ends outbuf_feedback
 
 * Open-drain cascode, gate on O1
 .subckt outbuf_output VDD VSS EN O1 OUT
-* 90u/0.13u, three times M1: 4.4 mA (tt), gm 35 mS, for about 1.15 mA peak at 2f0
-XM3 N3 O1 VSS VSS sg13_lv_nmos w=90u l=0.13u ng=30
-* 90u/0.13u cascode: keeps M3 saturated at ss_cold, and its gate EC is the output's enable
-XM4 OUT EC N3 VSS sg13_lv_nmos w=90u l=0.13u ng=30
+* 45u/0.13u: 3.6 mA (tt), 2.2 mA (ss_cold); narrow to keep O1's capacitance low
+XM3 N3 O1 VSS VSS sg13_lv_nmos w=45u l=0.13u ng=15
+* 45u/0.13u cascode: keeps M3 saturated at ss_cold, and its gate EC is the output's enable
+XM4 OUT EC N3 VSS sg13_lv_nmos w=45u l=0.13u ng=15
 
 * enable inverter and cascode gate switch
 XMop ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1

@@ -31,10 +31,12 @@ Output power 11 dB short
 The second and third buffers met the f0 row with a 47 fF input coupling into the low impedance of
 the shunt-feedback gate, which lost 15 dB at 4 GHz, and ended near -22 dBm at mid-band. A probe of
 the whole circuit at tt showed the rest of the loss ahead of the buffer: 189 mV at the quad's gates
-gave only 27 mV of 2f0 on the doubler's 480 ohm load. The buffer now drives the open-drain stage's
-gate directly from the preamplifier's output, with 0.62 pF of input coupling, and the doubler's load
-is 1.2 kohm. Mid-band power rose to -13.9 dBm (``spur`` at tt). Holding the f0 row as well costs
-about 4 dB at 5.5 GHz, so that row is now missed and listed.
+gave only 27 mV of 2f0 on the doubler's 480 ohm load. A fourth buffer that drove the output
+stage's gate directly from the preamplifier reached -13.9 dBm at mid-band, but passed f0 with
+4.85 dB more gain than 2f0, and twenty mismatch samples at ss_cold fell to 11.3 dB of spur
+rejection. The buffer in ``circuits/`` keeps the direct drive and adds a high-pass at its input
+and degeneration in the preamplifier, so the f0 row holds, at -21.4 dBm at mid-band (tt). The
+quad's input at the top of the band limits both rows (``runs/outbuf_attempts.rst``, attempt 5).
 
 Cascode gate moving with the output
 -----------------------------------

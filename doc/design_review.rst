@@ -20,16 +20,17 @@ are from the schematic runs named in the last column.
      - The doubler's two tail currents were missing from the spur budget. A 1% tail mismatch alone
        gives an f0 term of 0.016 of 2f0, and minimum-size tails (sigma 2 to 7%) fail ``spur_mc``.
      - serious
-     - Tails of L = 1 um or more inside the quad, sigma(dI/I) of 0.75% or less, their own line in
-       the error budget.
+     - The tails are EN-driven switches over 560 ohm of rsil (2u/160u each, 320 um2) inside the
+       quad, so the rsil sets and matches the current. Their own line in the error budget.
      - Row ``tail_mismatch`` (``quad_dc`` bench, sigma over 20 samples at ss_cold) and the locked
        row ``spur_mc``.
    * - R2
      - The spur budget was a 1-sigma RSS of 0.033 held against the every-sample limit of 0.063.
        Twenty samples all passing need sigma of 0.021 or less.
      - serious
-     - Random RSS of 0.021 or less, quad small devices of WL 5 um2 or more, quad input of 0.2 V
-       peak, followers at 15 mS into 5 pF.
+     - Random RSS of 0.021 or less, quad small devices of WL 5 um2 (20u/0.25u). The built chain
+       gives 189 mV at the quad's gates at mid-band (tt), from followers at 1.2 mA through
+       0.36 pF, which the settling after EN (C1) held below the plan's 5 pF.
      - Locked row ``spur_mc`` (20 samples at ss_cold). The 200-sample sweep is ``make mismatch``,
        not run yet.
    * - R3
@@ -49,28 +50,34 @@ are from the schematic runs named in the last column.
      - A follower plus a common-source stage in the preamplifier needs about 1.23 V of gate DC
        against DOUT at 0.87 V at ss_cold.
      - serious
-     - DOUT is AC-coupled into the cascode stage, whose gate DC comes through its own feedback
-       branch. No followers in the buffer.
-     - Locked row ``preamp_stability`` (``preamp_loop``, margin at every unity-gain crossing).
+     - DOUT is AC-coupled (130 fF) into the cascode stage, whose gate DC comes through its
+       0.98 kohm feedback resistor. No followers in the buffer.
+     - Locked row ``preamp_stability`` (``preamp_loop``, margin at every unity-gain crossing):
+       one crossing, 131.9 deg at 1.05 GHz at tt and at least 131.9 deg at every corner.
    * - R6
      - Fixed capacitance gives a tuning ratio of 1.40 to 1.46, and the layout lowers the top of
        the band by 11% or more.
      - serious
      - Schematic target 3.3 to 5.2 GHz, follower load counted in the fixed capacitance.
-     - Rows ``band_low_schematic`` and ``band_high_schematic``, and a ``tune`` run with 10 fF
-       added on D1, D2, VL and VR recorded in ``runs/``.
+     - Rows ``band_low_schematic`` and ``band_high_schematic``, and a ``tune`` run at tt with
+       10 fF added on D1, D2, VL and VR (``runs/r6_parasitic.rst``): the band moved from 3.27 to
+       5.46 GHz down to 3.16 to 5.28 GHz.
    * - R7
      - With its sources and drains on VL and VR, the varactor turns on near VCTL = 1 V, at the top
        of the reachable VTUNE.
      - serious
-     - Varactor L of 0.5 um or more, sources and drains coupled through cmim and biased from a
-       VSS-referenced node.
+     - Varactor of 260u/0.5u, sources and drains coupled through cmim. They are biased through
+       1.5 kohm from VL and VR, not from a VSS-referenced node, because that node's step at
+       enable made the frequency drift (C1). ``vbias`` instead sets VCTL = 0.9 VTUNE + 0.1 VDD,
+       which puts the C-V step at VCTL = 0.68 V (tt), inside the range.
      - Rows ``varactor_ratio`` and ``varactor_step`` (``varactor_cv`` bench at every corner).
    * - R8
      - Equation (30) of the reference overstates the doubler's conversion gain by about 4.7 dB at
        K = 11.25, so ``pout`` fails when sized by it.
      - serious
-     - Sizing from the exact tanh law, 3 dB of margin in the amplitude chain, DOUT AC-coupled.
+     - Sizing from the exact tanh law, DOUT AC-coupled. The 3 dB of margin was not reached:
+       ``pout`` misses at every corner (-19.9 to -25.2 dBm at tt across the tuning range) and is
+       listed in ``signoff/pending`` (``runs/outbuf_attempts.rst``).
      - Row ``doubler_spur`` (``doubler_only`` bench at 20, 100 and 200 mV) and locked row ``pout``.
    * - R9
      - Start-up rests on gm1 R > 1, and slow devices with low-resistance rsil keep only 0.79 to 0.84
@@ -82,31 +89,42 @@ are from the schematic runs named in the last column.
      - Without a shared tail, M3 and M4 mismatch leaves a common-mode f0 on D1 and D2.
      - moderate
      - M3 and M4 matched to sigma(dgm/gm) of 1%, a shared rsil source resistor.
-     - ``spur`` prints ``core_cm_f0_db``, the f0 level of v(D1)+v(D2) against the differential f0.
+     - ``spur`` prints ``core_cm_f0_db``, the f0 level of v(D1)+v(D2) against the differential f0:
+       -50.5 dB at tt without mismatch.
    * - R11
      - The varactor's bias followed VL, which follows VDD, so pushing was about Kvco.
      - moderate
-     - Varactor sources and drains biased from a VSS-referenced node through rsil.
+     - Not adopted. The varactor's sources and drains follow VL and VR, which follow VDD, because
+       a VSS-referenced bias drifted after enable (C1). Pushing is 7.8 GHz/V at tt, and the
+       stretch row stays unmet.
      - Stretch row ``pushing`` at every corner.
    * - R12
      - CI holds about 180 whole-circuit transients, three times the first count.
      - moderate
      - CPU time per bench measured and written in the README, benches cut by count.
-     - The README's table of CPU time per bench.
+     - The README's table of CPU time per bench at tt and of the whole ``signoff run``.
    * - C1
      - Holding a gate's bias does not hold its coupling capacitor. At EN, VL and VR rise by about
        0.3 V and kick the varactor's and M3, M4's coupled nodes, which settle with about 9 ns, so
        short transients measure a drifting frequency.
      - serious
-     - See the resolution in the table's last column.
-     - Rows ``frequency_settling`` and ``quad_gate_settling`` (``enable`` bench).
+     - The varactor's sources and drains follow VL and VR through 1.5 kohm across 3.8 pF, the
+       1/100 replica holds VL and VR at their running mean while disabled, the quad's couplings are 0.36 pF
+       with the gate bias preset to VDD and sunk at enable, the followers' bias is filtered, and
+       keep-alive legs hold S1 and S2 while disabled.
+     - Rows ``frequency_settling`` and ``quad_gate_settling`` (``enable`` bench). Both are met at
+       tt (0.25%, 1.9 ns) and missed at ss_cold (0.60%, 2.9 ns), which is listed in
+       ``signoff/pending``.
    * - C2
      - A schematic that just reaches 5.0 GHz ends at 4.45 GHz after the expected layout loss.
      - serious
      - Schematic target raised to 5.2 GHz, required before ``mvib`` is drawn.
-     - Row ``band_high_schematic``.
+     - Row ``band_high_schematic`` (5.46 GHz at tt).
    * - C3
      - A buffer with more gain at f0 than at 2f0 amplifies the quad's residual f0 spur.
      - serious
-     - The interstage coupling is a high-pass, so the gain at f0 is never above the gain at 2f0.
+     - A high-pass at the buffer's input (130 fF into the feedback-held gate) and a degeneration
+       zero in the preamplifier keep the gain from the quad's drains at f0 below the gain at 2f0:
+       -0.55 dB at worst (ss_cold). A buffer without them passed f0 with 4.85 dB more gain, and
+       twenty mismatch samples at ss_cold fell to 11.3 dB of spur rejection (16.7 dB with them).
      - Row ``preamp_f0_gain`` (``outbuf_gain`` AC bench, every corner).

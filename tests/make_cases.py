@@ -71,6 +71,10 @@ def main():
     write("ramp_step.dat", {"time": time, "vout": envelope * tones(time, f0, (0.0, 0.1, 0.0)) + step,
                             "vcore": fast * core + 1e-6 * np.sin(2 * np.pi * 0.9e9 * time)})
 
+    # start-up with f0 and 3f0 spurs of -14 dB, which beat against 2f0 over half a period of f0
+    write("ramp_spur.dat", {"time": time, "vout": envelope * tones(time, f0, (0.02, 0.1, 0.02)),
+                            "vcore": fast * core + 1e-6 * np.sin(2 * np.pi * 0.9e9 * time)})
+
     # broken records
     short = time[time <= 5e-9]
     write("short.dat", {"time": short, "vout": tones(short, f0, (0.0, 0.1, 0.0)),

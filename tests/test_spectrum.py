@@ -36,7 +36,7 @@ def test_frequency_not_off_by_two():
     assert figures("levels.dat")["f0_ghz"] == pytest.approx(2.0, rel=1e-3)
 
 
-@pytest.mark.parametrize("name", ["ramp.dat", "ramp_fourth.dat", "ramp_step.dat"])
+@pytest.mark.parametrize("name", ["ramp.dat", "ramp_fourth.dat", "ramp_step.dat", "ramp_spur.dat"])
 def test_startup(name):
     assert figures(name)["startup_ns"] == pytest.approx(9.0, abs=0.3)
 
