@@ -17,6 +17,8 @@ tt:
 # the README's test command
 test:
 	python3 -m pytest -q tests
+	@echo "== signoff/pending"
+	@cat signoff/pending
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		echo "== signoff run $$config"; \

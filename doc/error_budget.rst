@@ -4,8 +4,9 @@ Error budget
 The budget splits the three figures that the blocks share: the spur level at the doubled output,
 the tuning ratio, and the supply current. It was written before the blocks were sized, from the
 architecture's budget table and the design review's findings (R1, R2, R6, R8, R10), and it is the
-reference that every block's first cut is held to. The measured column is filled from the
-schematic runs named in it.
+reference that every block's first cut is held to. The measured values come from the schematic
+in one ``signoff run signoff/chirp.toml`` of the committed circuits, and from the block benches
+named beside them.
 
 Spur level
 ----------
@@ -64,10 +65,53 @@ terms add linearly to it, and the schematic must show 45 dB (0.0056) or better a
      - **0.066 (-23.6 dB)**
      - the every-sample limit is 0.063, so the systematic terms must stay below 0.003 in total
 
+Measured
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - Measured
+     - Run
+   * - Doubler tail mismatch, sigma
+     - 0.75%
+     - 0.50% (0.49% about the mean), an f0 term near 0.008
+     - ``quad_dc``, 20 samples at ss_cold
+   * - Quad offset, sigma
+     - 1 mV
+     - 1.86 mV
+     - ``quad_dc``, 20 samples at ss_cold
+   * - Quad input, peak differential
+     - 0.2 V
+     - 0.164, 0.189, 0.195 V at the top, middle and bottom of the band (tt); 0.116 V at the top
+       at ss_cold
+     - whole-circuit probe of the gate nodes (scratch deck, not committed)
+   * - Systematic spur, schematic
+     - 45 dB or better
+     - 39.2 dB (tt), 38.4 dB (ss_cold), 40.3 dB (ff_hot)
+     - ``spur``
+   * - Spur in every mismatch sample
+     - 24 dB
+     - 16.8 to 41.2 dB, 8 of 20 samples under 24 dB, every low one an f0 spur at the top of the band
+     - ``spur``, 20 samples at ss_cold
+   * - Core common-mode f0 against the differential f0
+     - 
+     - -50.8 dB (tt)
+     - ``spur`` (``core_cm_f0_db``)
+
+The random terms are larger than budgeted at the top of the band. The quad's offset is 1.86 mV
+instead of 1 mV, and its input there is 0.116 V at ss_cold instead of 0.2 V, and the f0 term of an
+offset grows as the input falls while 2f0 falls with its square. The systematic spur is 6 dB
+worse than the 45 dB target, which leaves less room for them.
+
 The output buffer must not undo the quad's ratio. If its gain at f0 exceeded its gain at 2f0, the
 f0 terms above would grow by that excess (2.4 dB for a single pole at 4 GHz, which takes the random
 RSS to 0.026 and the every-sample margin to 2.4 sigma). The buffer's gain from DOUT to OUT at f0 is
-therefore held at or below its gain at 2f0 across the band, by an AC bench of its own.
+therefore held at or below its gain at 2f0 across the band, by an AC bench of its own
+(``outbuf_gain``: -0.92 dB at tt, -0.55 dB at ss_cold). A buffer that left it at +4.85 dB took the
+worst of the same 20 mismatch samples from 16.7 to 11.3 dB (``runs/outbuf_attempts.rst``).
 
 Tuning ratio
 ------------
@@ -89,6 +133,11 @@ of C moves with VTUNE, so the frequency ratio is the square root of the total ca
    * - Total capacitance ratio
      - 2.5 or more (frequency ratio 1.58)
 
+Measured: the varactor's own ratio is 2.87 at tt and 2.79 at ss_cold (``varactor_cv``), and the
+output's frequency ratio is 1.670 at tt (a capacitance ratio of 2.79) and 1.614 at ss_cold
+(``tune``). The schematic spans 3.27 to 5.46 GHz at tt, and 3.16 to 5.28 GHz with 10 fF on D1, D2,
+VL and VR (``runs/r6_parasitic.rst``).
+
 The schematic target is 3.3 GHz or lower and 5.2 GHz or higher at OUT at tt. The layout is
 expected to lower the top of the band by 11% or more (R6), so a schematic that just reaches
 5.0 GHz would end at 4.45 GHz after extraction. At 5.2 GHz the drawn core keeps 4.6 GHz against
@@ -103,20 +152,34 @@ Current
 
    * - Block
      - Budget
+     - Measured
    * - ``mvib``
      - 1.0 mA
+     - 1.48 mA
    * - ``vbias``
      - 0.05 mA
+     - 0.045 mA (its pull-up, at VTUNE = VDD/2)
    * - ``follower``
      - 3.2 mA
+     - 2.96 mA
    * - ``doubler`` tails and bias
      - 0.65 mA
-   * - ``outbuf`` (4 mA of it from VDDO through OUT)
-     - 5.0 mA
+     - 1.64 mA (quad 1.19 mA, gate bias stack 0.45 mA)
+   * - ``outbuf`` (from VDDO through OUT)
+     - 5.0 mA (4 mA)
+     - 5.54 mA (3.56 mA; preamplifier and its bias 1.98 mA)
    * - bias master, mirror references, enable
      - 0.35 mA
+     - 0.05 mA (IBIAS)
    * - **Total**
      - **10.3 mA, 12.3 mW** (the specification's limit is 15 mW)
+     - **11.7 mA, 14.03 mW**
+
+The block currents are averages 20 to 30 ns after EN at VTUNE = VDD/2 from a whole-circuit
+transient of the committed circuits, read from the devices in each block's path (scratch deck,
+not committed). VDD carries 8.10 mA and VDDO 3.56 mA. The total power is the ``power`` row of
+``spur`` at tt. The doubler's tails carry twice their budget, and the gate bias
+stack, sized for settling after EN, is an item the budget did not have.
 
 The output stage's current is set by -15 dBm into 50 ohm, which needs 1.12 mA peak at 2f0, plus
 3 dB of margin at 4.9 GHz and ss_cold. The followers' current is set by gm of 15 mS.
