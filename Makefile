@@ -3,16 +3,13 @@ CONFIG := signoff/chirp.toml
 CORNER ?= tt
 SAMPLES ?= 200
 
-.PHONY: all tt test signoff mismatch clean
+.PHONY: all tt test mismatch clean
 
 all: tt
 
-# whole circuit at one corner
+# whole circuit at one corner, mismatch left out; exits non-zero while a row is missed
 tt:
-	@for bench in tune spur pushing enable preamp_loop outbuf_gain; do \
-		echo "== $$bench at $(CORNER)"; \
-		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
-	done
+	signoff sim $(CONFIG) tune spur pushing enable preamp_loop outbuf_gain --corner $(CORNER) --samples 0
 
 # the README's test command
 test:

@@ -9,7 +9,7 @@
 * 9u x 9u, about 130 fF: with the gate's feedback resistance it is the high-pass that keeps the
 * gain at f0 below the gain at 2f0 at every corner
 XCi G DOUT cap_cmim w=9u l=9u
-* bottom plate on G, so DOUT, the doubler's 1.2 kohm node, carries the least capacitance
+* bottom plate on G, so DOUT, the doubler's high-impedance node, carries the least capacitance
 XCip G VSS cparasitic c=15f
 XCwd DOUT VSS cparasitic c=3f
 .ends outbuf_input

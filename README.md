@@ -99,14 +99,17 @@ prints, with its best figure and reason.
 
 ## Running
 
-Run `make` to simulate the whole circuit at tt and print its figures. The test command, which CI
+Run `make` to simulate the whole circuit at tt, without mismatch, and print its figures. It exits
+non-zero while a row is missed. The test command, which CI
 runs, is
 
     make test
 
-It runs pytest on the spectrum code and `signoff run` on each configuration in `signoff/`. CI
-(`.ci/run`) installs the Python packages first. Use `make CORNER=ss_cold` for another corner and
-`make mismatch` for the long mismatch sweep of the spur bench, which is outside CI.
+It runs pytest on the spectrum code, prints `signoff/pending`, and runs `signoff run` on each
+configuration in `signoff/`. CI (`.ci/run`) installs the Python packages first. Use
+`make CORNER=ss_cold` for another corner and `make mismatch` for the long mismatch sweep of the
+spur bench, which is outside CI. The block benches `mvib_osc` and `follower_gate` have no row and
+are run with `signoff sim signoff/chirp.toml BENCH --corner CORNER --samples 0` while sizing.
 
 ## CPU time
 
