@@ -96,3 +96,14 @@ Start-up burst in the output stage
 In the third buffer the output stage's gate bias started at VDD after enable and the output
 current overshot three times its final value. Holding that bias a threshold below VDD while
 disabled removed the overshoot. The fourth buffer has no separate bias for that gate.
+
+Start-up read from the wrong peaks
+----------------------------------
+
+The spectrum code first took the output's envelope from the local maxima of the record. A strong
+4f0 term puts a second, lower peak in every period, so one tuning point read 43.9 ns of start-up
+on an output that had settled in 6 ns. Demodulating 2f0 over each period of 2f0 then read a
+beating amplitude in mismatch samples with large f0 spurs, and the bias-tee's settling after
+enable, larger than the tone, passed for output. Each period of f0 is now fitted with an offset,
+a slope and the f0, 2f0 and 3f0 tones, and pytest holds the three cases (``ramp_fourth``,
+``ramp_spur``, ``ramp_step``).
