@@ -1,5 +1,5 @@
 * bench sources around chirp_vco
-* 5.6 uA held for 5 ps: 17.7 pA/rtHz across VL and VR, from seed_noise at tt
+* 5.6 uA held for 5 ps: 17.8 pA/rtHz across VL and VR, from seed_noise at tt
 .param noise_sigma=5.6u
 
 * supplies through 0.5 ohm

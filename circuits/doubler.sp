@@ -18,20 +18,23 @@ XRB GB VG VSS rsil w=1u l=42u b=0
 * gate bias stack
 * VG is one quad VGS above the diode XMV3, which sets the tails' voltage, so the
 * tail current tracks the stack across corners. The stack is the only thing that
-* holds VG, and its 280 ohm (tt) sets how fast the quad gates settle after EN.
-* 140u/0.25u: one pair's width, near the quad's density at 440 uA
+* holds VG. S1 and S2 rise by 0.15 to 0.21 V when the core starts, 0.3 to 0.7 ns
+* after EN, and the couplings carry that step onto GA and GB. It then decays
+* through 150 ohm and the stack, 200 ohm at tt and 230 ohm at ss_cold.
+* 140u/0.25u: one pair's width, near the quad's density at 670 uA
 XMV1 VG VG YV VSS sg13_lv_nmos w=140u l=0.25u ng=28
-* 60u/0.13u: 20 mV (tt)
-XMV2 YV EN ZV VSS sg13_lv_nmos w=60u l=0.13u ng=12
-* 200u/0.5u: 0.33 V at 440 uA, gm 7.5 mS
+* 180u/0.13u: 35 ohm at ss_cold, where EN is only 1.08 V. At 60u it was 100 ohm.
+XMV2 YV EN ZV VSS sg13_lv_nmos w=180u l=0.13u ng=36
+* 200u/0.5u: 0.36 V at 670 uA, gm 10 mS (tt)
 XMV3 ZV ZV VSS VSS sg13_lv_nmos w=200u l=0.5u ng=40
 
 * stack current
 * PU is biased at 1 uA whatever EN does, so it never settles. With the stack
 * switched off, XMU pulls VG to VDD at no current, and at enable the stack only
 * has to sink, which it does hard.
-* 100u/0.5u: 440 uA at tt, 310 uA at ss_cold
-XMU VG PU VDD VDD sg13_lv_pmos w=100u l=0.5u ng=20
+* 150u/0.5u: 670 uA at tt, 460 uA at ss_cold with 0.16 V across it. At 100u
+* the stack ran at 310 uA at ss_cold and the gates took 2.9 ns to settle.
+XMU VG PU VDD VDD sg13_lv_pmos w=150u l=0.5u ng=30
 XMUD PU PU VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 XMUN PU NB VSS VSS sg13_lv_nmos w=0.16u l=1u
 * 16 pF: holds PU against XMU's drain step at enable

@@ -29,15 +29,29 @@ XCpX3 VR VSS cparasitic c=2f
 XCpX4 VL VSS cparasitic c=2f
 
 * enable charge compensation
-XCE3 G3 ENB cap_cmim w=4.7u l=4.7u
-XCE4 G4 ENB cap_cmim w=4.7u l=4.7u
-* 34 fF: ENB falling takes back the channel charge that M3 and M4 release when
-* their drains leave triode, so G3, G4 and NB stay close at enable. The released
-* charge does not scale with the cmim across corners, so NB still steps by a few
-* mV at ss_cold and ff_hot and recovers with the bias master's time constant. The
-* value splits that error between the two corners.
+XCK3 G3 K3 cap_cmim w=7.5u l=7.5u
+XCK4 G4 K4 cap_cmim w=7.5u l=7.5u
+XMKH3 K3 ENB HOLD VSS sg13_lv_nmos w=0.3u l=0.13u
+XMKH4 K4 ENB HOLD VSS sg13_lv_nmos w=0.3u l=0.13u
+XMKL3 K3 EN VSS VSS sg13_lv_nmos w=0.6u l=0.5u
+XMKL4 K4 EN VSS VSS sg13_lv_nmos w=0.6u l=0.5u
+* 86 fF, stepped from HOLD to VSS at enable. M3 and M4 release charge onto G3 and
+* G4 as their drains step from VSS to the hold level, which is 0.19 V at ss_cold
+* and 0.48 V at ff_hot. A plate stepped by the same level takes that charge back at
+* every corner. With a plate on ENB alone, NB moved by 0.7 mV (ss_cold) and 1 mV
+* (ff_hot) between 15 and 38 ns after EN, and the core frequency follows NB
+* through the common mode of VL and VR.
+* The 0.6u/0.5u pull-downs are weak on purpose: K3 and K4 settle within a few ns of
+* EN but float at f0, so the plates do not load G3 and G4 while running. One shared
+* node on a 1u/0.13u pull-down cost 0.16 dB of output power at the top of the band.
+* 0.3u/0.13u keeps the short from HOLD to VSS small while EN and ENB overlap.
+XCE3 G3 ENB cap_cmim w=2.45u l=2.45u
+XCE4 G4 ENB cap_cmim w=2.45u l=2.45u
+* 9 fF: the part of the released charge that does not scale with the hold level
 XCpE3 ENB VSS cparasitic c=1f
 XCpE4 ENB VSS cparasitic c=1f
+XCpK3 K3 VSS cparasitic c=2f
+XCpK4 K4 VSS cparasitic c=2f
 
 * shared source resistor
 XRS VS VSS VSS rsil w=4u l=12u b=0
@@ -63,11 +77,13 @@ XCpV2 VR VSS cparasitic c=75f
 XMV1 XL VCTL XL VSS sg13_lv_nmos w=260u l=0.5u ng=52
 XMV2 XR VCTL XR VSS sg13_lv_nmos w=260u l=0.5u ng=52
 * 260u/0.5u: f0 from 2.61 down to 1.60 GHz (tt)
-XRB1 XL VL VSS rsil w=0.5u l=111u b=0
-XRB2 XR VR VSS rsil w=0.5u l=111u b=0
-* 1.5 kohm across the coupling capacitor, so XL and XR sit at the running mean of
-* VL and VR. At enable only the capacitive-divider share of the VL step is left to
-* settle, with a time constant near 7 ns. The loss across 21 ohm of reactance is small.
+XRB1 XL VL VSS rsil w=0.5u l=36.4u b=0
+XRB2 XR VR VSS rsil w=0.5u l=36.4u b=0
+* 0.5 kohm across the coupling capacitor, so XL and XR sit at the running mean of
+* VL and VR. VL dips by about 0.1 V at enable, and the capacitive-divider share of
+* that dip leaves XL a few mV above VL. It settles in about 4 ns at ss_cold, where
+* 1.5 kohm took 11 ns and moved the frequency by 0.4 % between 15 and 38 ns after
+* EN. The loss across 21 ohm of reactance is still small.
 
 * replica half branch at 1/100
 * While disabled, VL and VR are held at the replica's source voltage, so the
@@ -111,4 +127,6 @@ XCw18 DR VSS cparasitic c=1f
 XCw19 HOLD VSS cparasitic c=2f
 XCw20 SLR VSS cparasitic c=1f
 XCw21 VSR VSS cparasitic c=1f
+XCw22 K3 VSS cparasitic c=2f
+XCw23 K4 VSS cparasitic c=2f
 .ends mvib

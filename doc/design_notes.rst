@@ -64,6 +64,14 @@ follow the running mean of the core's own outputs, and 3.8 pF couplings bring th
 (``mvib_attempts.rst``, attempt 7). The varactor's bias then follows VDD, which is why supply
 pushing stays high.
 
+At ss_cold the whole circuit still drifted by 0.60% between 15 and 38 ns after EN. VL dips by
+about 0.1 V at enable, XL follows only part of the dip and came back through 1.5 kohm with an
+11 ns time constant, and the frequency moves about 0.2% per mV of VCTL - XL. The returns are now
+0.5 kohm. NB also moved by 0.7 to 1 mV over that time, because M3 and M4 release a charge onto
+their gates at enable that grows with their drain step, the hold level, and a fixed plate on ENB
+can't cancel it at both ss_cold and ff_hot. Plates stepped from HOLD to VSS at enable take it back
+at every corner. The drift is now 0.12% at worst (``mvib_settling_attempts.rst``).
+
 Core devices in triode at ss_cold
 ---------------------------------
 
@@ -82,6 +90,12 @@ the step reached GA and GB through the 5 pF couplings, while the gate bias sourc
 source 3.75 uA. The tail mirror's diode also had to recharge from zero. The tails are now EN
 switches over rsil, the couplings 0.36 pF, and the gate bias a stack that is pulled to VDD while
 disabled and only sinks at enable (``drive_attempts.rst``, attempt 8): 1.9 ns at tt.
+
+At ss_cold that stack still took 2.9 ns. S1 and S2 rise by about 0.2 V when the core starts, and
+the couplings carry the step onto the gates, which recover through the stack. Its EN switch sees
+only 1.08 V of gate drive there (98 ohm against 22 ohm at tt), and its PMOS source sat at the edge
+of saturation and delivered 313 uA. A 180u switch and a 150u source (670 uA at tt) bring it to
+1.9 ns at every corner, for 0.33 mA more (``doubler_settling_attempts.rst``).
 
 Follower legs kicking the shared bias
 -------------------------------------

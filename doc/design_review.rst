@@ -60,14 +60,14 @@ are from the schematic runs named in the last column.
      - serious
      - Schematic target 3.3 to 5.2 GHz, follower load counted in the fixed capacitance.
      - Rows ``band_low_schematic`` and ``band_high_schematic``, and a ``tune`` run at tt with
-       10 fF added on D1, D2, VL and VR (``runs/r6_parasitic.rst``): the band moved from 3.27 to
-       5.46 GHz down to 3.16 to 5.28 GHz.
+       10 fF added on D1, D2, VL and VR (``runs/r6_parasitic.rst``): the band moved from 3.28 to
+       5.51 GHz down to 3.18 to 5.32 GHz.
    * - R7
      - With its sources and drains on VL and VR, the varactor turns on near VCTL = 1 V, at the top
        of the reachable VTUNE.
      - serious
      - Varactor of 260u/0.5u, sources and drains coupled through cmim. They are biased through
-       1.5 kohm from VL and VR, not from a VSS-referenced node, because that node's step at
+       0.5 kohm from VL and VR, not from a VSS-referenced node, because that node's step at
        enable made the frequency drift (C1). ``vbias`` instead sets VCTL = 0.9 VTUNE + 0.1 VDD,
        which puts the C-V step at VCTL = 0.68 V (tt), inside the range.
      - Rows ``varactor_ratio`` and ``varactor_step`` (``varactor_cv`` bench at every corner).
@@ -76,7 +76,7 @@ are from the schematic runs named in the last column.
        K = 11.25, so ``pout`` fails when sized by it.
      - serious
      - Sizing from the exact tanh law, DOUT AC-coupled. The 3 dB of margin was not reached:
-       ``pout`` misses at every corner (-19.9 to -25.2 dBm at tt across the tuning range) and is
+       ``pout`` misses at every corner (-19.5 to -25.0 dBm at tt across the tuning range) and is
        listed in ``signoff/pending`` (``runs/outbuf_attempts.rst``).
      - Row ``doubler_spur`` (``doubler_only`` bench at 20, 100 and 200 mV) and locked row ``pout``.
    * - R9
@@ -90,12 +90,12 @@ are from the schematic runs named in the last column.
      - moderate
      - M3 and M4 matched to sigma(dgm/gm) of 1%, a shared rsil source resistor.
      - ``spur`` prints ``core_cm_f0_db``, the f0 level of v(D1)+v(D2) against the differential f0:
-       -50.5 dB at tt without mismatch.
+       -50.9 dB at tt without mismatch.
    * - R11
      - The varactor's bias followed VL, which follows VDD, so pushing was about Kvco.
      - moderate
      - Not adopted. The varactor's sources and drains follow VL and VR, which follow VDD, because
-       a VSS-referenced bias drifted after enable (C1). Pushing is 7.8 GHz/V at tt, and the
+       a VSS-referenced bias drifted after enable (C1). Pushing is 8.0 GHz/V at tt, and the
        stretch row stays unmet.
      - Stretch row ``pushing`` at every corner.
    * - R12
@@ -108,23 +108,27 @@ are from the schematic runs named in the last column.
        0.3 V and kick the varactor's and M3, M4's coupled nodes, which settle with about 9 ns, so
        short transients measure a drifting frequency.
      - serious
-     - The varactor's sources and drains follow VL and VR through 1.5 kohm across 3.8 pF, the
+     - The varactor's sources and drains follow VL and VR through 0.5 kohm across 3.8 pF, the
        1/100 replica holds VL and VR at their running mean while disabled, the quad's couplings are 0.36 pF
        with the gate bias preset to VDD and sunk at enable, the followers' bias is filtered, and
-       keep-alive legs hold S1 and S2 while disabled.
-     - Rows ``frequency_settling`` and ``quad_gate_settling`` (``enable`` bench). Both are met at
-       tt (0.25%, 1.9 ns) and missed at ss_cold (0.60%, 2.9 ns), which is listed in
-       ``signoff/pending``.
+       keep-alive legs hold S1 and S2 while disabled. Plates stepped from the hold level to VSS
+       at enable take back the charge that M3 and M4 release onto their gates, so NB does not
+       move the core's common mode, and the gate bias stack runs at 670 uA through a wider EN
+       switch.
+     - Rows ``frequency_settling`` (0.12% at worst, ff_hot) and ``quad_gate_settling`` (1.9 ns at
+       every corner), both from the ``enable`` bench. At ss_cold they first read 0.60% and 2.9 ns
+       (``runs/mvib_settling_attempts.rst``, ``runs/doubler_settling_attempts.rst``).
    * - C2
      - A schematic that just reaches 5.0 GHz ends at 4.45 GHz after the expected layout loss.
      - serious
      - Schematic target raised to 5.2 GHz, required before ``mvib`` is drawn.
-     - Row ``band_high_schematic`` (5.46 GHz at tt).
+     - Row ``band_high_schematic`` (5.51 GHz at tt).
    * - C3
      - A buffer with more gain at f0 than at 2f0 amplifies the quad's residual f0 spur.
      - serious
      - A high-pass at the buffer's input (130 fF into the feedback-held gate) and a degeneration
        zero in the preamplifier keep the gain from the quad's drains at f0 below the gain at 2f0:
        -0.55 dB at worst (ss_cold). A buffer without them passed f0 with 4.85 dB more gain, and
-       twenty mismatch samples at ss_cold fell to 11.3 dB of spur rejection (16.7 dB with them).
+       twenty mismatch samples at ss_cold fell to 11.3 dB of spur rejection (16.7 dB with them,
+       20.5 dB after the settling fixes of C1).
      - Row ``preamp_f0_gain`` (``outbuf_gain`` AC bench, every corner).

@@ -77,7 +77,7 @@ Measured
      - Run
    * - Doubler tail mismatch, sigma
      - 0.75%
-     - 0.50% (0.49% about the mean), an f0 term near 0.008
+     - 0.50%, an f0 term near 0.008
      - ``quad_dc``, 20 samples at ss_cold
    * - Quad offset, sigma
      - 1 mV
@@ -90,15 +90,15 @@ Measured
      - whole-circuit probe of the gate nodes (scratch deck, not committed)
    * - Systematic spur, schematic
      - 45 dB or better
-     - 39.2 dB (tt), 38.4 dB (ss_cold), 40.3 dB (ff_hot)
+     - 39.3 dB (tt), 38.5 dB (ss_cold), 40.4 dB (ff_hot)
      - ``spur``
    * - Spur in every mismatch sample
      - 24 dB
-     - 16.8 to 41.2 dB, 8 of 20 samples under 24 dB, every low one an f0 spur at the top of the band
+     - 20.5 to 44.2 dB, 4 of 20 samples under 24 dB, every low one an f0 spur at the top of the band
      - ``spur``, 20 samples at ss_cold
    * - Core common-mode f0 against the differential f0
      - 
-     - -50.8 dB (tt)
+     - -50.9 dB (tt)
      - ``spur`` (``core_cm_f0_db``)
 
 The random terms are larger than budgeted at the top of the band. The quad's offset is 1.86 mV
@@ -111,7 +111,7 @@ f0 terms above would grow by that excess (2.4 dB for a single pole at 4 GHz, whi
 RSS to 0.026 and the every-sample margin to 2.4 sigma). The buffer's gain from DOUT to OUT at f0 is
 therefore held at or below its gain at 2f0 across the band, by an AC bench of its own
 (``outbuf_gain``: -0.92 dB at tt, -0.55 dB at ss_cold). A buffer that left it at +4.85 dB took the
-worst of the same 20 mismatch samples from 16.7 to 11.3 dB (``runs/outbuf_attempts.rst``).
+worst of 20 mismatch samples with the same seeds from 16.7 to 11.3 dB (``runs/outbuf_attempts.rst``).
 
 Tuning ratio
 ------------
@@ -134,9 +134,9 @@ of C moves with VTUNE, so the frequency ratio is the square root of the total ca
      - 2.5 or more (frequency ratio 1.58)
 
 Measured: the varactor's own ratio is 2.87 at tt and 2.79 at ss_cold (``varactor_cv``), and the
-output's frequency ratio is 1.670 at tt (a capacitance ratio of 2.79) and 1.614 at ss_cold
-(``tune``). The schematic spans 3.27 to 5.46 GHz at tt, and 3.16 to 5.28 GHz with 10 fF on D1, D2,
-VL and VR (``runs/r6_parasitic.rst``).
+output's frequency ratio is 1.677 at tt (a capacitance ratio of 2.81) and 1.619 at ss_cold
+(``tune``). The schematic spans 3.28 to 5.51 GHz at tt, and 3.18 to 5.32 GHz with 10 fF on D1,
+D2, VL and VR (``runs/r6_parasitic.rst``).
 
 The schematic target is 3.3 GHz or lower and 5.2 GHz or higher at OUT at tt. The layout is
 expected to lower the top of the band by 11% or more (R6), so a schematic that just reaches
@@ -164,7 +164,7 @@ Current
      - 2.96 mA
    * - ``doubler`` tails and bias
      - 0.65 mA
-     - 1.64 mA (quad 1.19 mA, gate bias stack 0.45 mA)
+     - 1.97 mA (quad 1.30 mA, gate bias stack 0.67 mA)
    * - ``outbuf`` (from VDDO through OUT)
      - 5.0 mA (4 mA)
      - 5.54 mA (3.56 mA; preamplifier and its bias 1.98 mA)
@@ -173,11 +173,11 @@ Current
      - 0.05 mA (IBIAS)
    * - **Total**
      - **10.3 mA, 12.3 mW** (the specification's limit is 15 mW)
-     - **11.7 mA, 14.03 mW**
+     - **12.0 mA, 14.42 mW**
 
 The block currents are averages 20 to 30 ns after EN at VTUNE = VDD/2 from a whole-circuit
 transient of the committed circuits, read from the devices in each block's path (scratch deck,
-not committed). VDD carries 8.10 mA and VDDO 3.56 mA. The total power is the ``power`` row of
+not committed). VDD carries 8.43 mA and VDDO 3.55 mA. The total power is the ``power`` row of
 ``spur`` at tt. The doubler's tails carry twice their budget, and the gate bias
 stack, sized for settling after EN, is an item the budget did not have.
 

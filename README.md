@@ -48,42 +48,42 @@ samples at ss_cold. Rows that are missed stand in `signoff/pending` with their r
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| band_low (GHz) | at most 3.4, tt | 3.271 | | | met |
-| band_high (GHz) | at least 4.5, tt | 5.464 | | | met |
-| tuning_ratio | at least 1.18 | 1.670 | 1.614 | 1.687 | met |
-| function_tt (GHz, VTUNE = VDD/2) | 3.4 to 4.5, tt | 4.196 | | | met |
-| function (doubling) | 1.98 to 2.02 | 2.000 | 2.001 | 2.000 | met |
-| spur (dB) | at least 30 | 39.2 | 38.4 | 40.3 | met |
-| spur_mc (dB, 20 samples) | at least 24 | | 16.8 to 41.2 | | missed, 8 of 20 under |
-| startup (ns) | at most 20 | 1.9 | 3.9 | 1.4 | met |
-| startup_mc (ns, 20 samples) | at most 20 | | 3.1 to 5.1 | | met |
-| pout (dBm) | at least -15 | -25.2 | -30.5 | -28.3 | missed |
-| power (mW) | at most 15, tt | 14.03 | | | met |
+| band_low (GHz) | at most 3.4, tt | 3.284 | | | met |
+| band_high (GHz) | at least 4.5, tt | 5.508 | | | met |
+| tuning_ratio | at least 1.18 | 1.677 | 1.619 | 1.694 | met |
+| function_tt (GHz, VTUNE = VDD/2) | 3.4 to 4.5, tt | 4.207 | | | met |
+| function (doubling) | 1.98 to 2.02 | 2.000 | 2.000 | 2.000 | met |
+| spur (dB) | at least 30 | 39.3 | 38.5 | 40.4 | met |
+| spur_mc (dB, 20 samples) | at least 24 | | 20.5 to 44.2 | | missed, 4 of 20 under |
+| startup (ns) | at most 20 | 1.9 | 3.8 | 3.4 | met |
+| startup_mc (ns, 20 samples) | at most 20 | | 3.0 to 5.0 | | met |
+| pout (dBm) | at least -15 | -25.0 | -30.6 | -28.2 | missed |
+| power (mW) | at most 15, tt | 14.42 | | | met |
 | preamp_stability (deg) | at least 45 | 131.9 | 135.5 | 133.1 | met |
 | model_agreement (%) | at most 3 | | | | not built (model) |
 | phase_noise (dBc/Hz, stretch) | at most -70 | | | | not built (model) |
-| pushing (MHz/V, stretch) | at most 300 | 7755 | 7745 | 7984 | missed (stretch) |
+| pushing (MHz/V, stretch) | at most 300 | 7968 | 7862 | 8227 | missed (stretch) |
 
 The project's own rows:
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| band_low_schematic (GHz) | at most 3.3, tt | 3.271 | | | met |
-| band_high_schematic (GHz) | at least 5.2, tt | 5.464 | | | met |
-| bias_settling (ns) | at most 2 | 0 | 1.33 | 0 | met |
-| quad_gate_settling (ns) | at most 2 | 1.9 | 2.9 | 1.9 | missed at ss_cold |
-| frequency_settling (%) | at most 0.3 | 0.25 | 0.60 | 0.11 | missed at ss_cold |
+| band_low_schematic (GHz) | at most 3.3, tt | 3.284 | | | met |
+| band_high_schematic (GHz) | at least 5.2, tt | 5.508 | | | met |
+| bias_settling (ns) | at most 2 | 0 | 0 | 0 | met |
+| quad_gate_settling (ns) | at most 2 | 1.9 | 1.9 | 1.9 | met |
+| frequency_settling (%) | at most 0.3 | 0.07 | 0.003 | 0.12 | met |
 | ibias_pin_disabled (V) | at most 1 | 0.49 | 0.55 | 0.43 | met |
-| disabled_current (uA) | at most 20 | 6.8 | 5.3 | 8.9 | met |
-| restart (ns) | at most 20 | 4.05 | 4.99 | 3.25 | met |
+| disabled_current (uA) | at most 20 | 7.7 | 6.0 | 10.0 | met |
+| restart (ns) | at most 20 | 4.99 | 3.61 | 6.13 | met |
 | rsil_noise (K) | at least 200 | 300 | 253 | 343 | met |
 | preamp_f0_gain (dB) | at most 0 | -0.92 | -0.55 | -1.06 | met |
-| varactor_ratio | at least 2.6 | 2.87 | 2.79 | 2.94 | met |
+| varactor_ratio | at least 2.6 | 2.90 | 2.82 | 2.98 | met |
 | varactor_step (V) | 0.15 to 0.95 | 0.68 | 0.59 | 0.77 | met |
-| doubler_spur (dB) | at least 45 | 193 | 185 | 189 | met |
+| doubler_spur (dB) | at least 45 | 195 | 182 | 190 | met |
 | tail_mismatch (%, sigma of 20 samples) | at most 0.75 | | 0.50 | | met |
 
-Output power across the tuning range at tt is -25.2, -21.4 and -19.9 dBm at VTUNE = 0, VDD/2 and
+Output power across the tuning range at tt is -25.0, -21.1 and -19.5 dBm at VTUNE = 0, VDD/2 and
 VDD (`spur`). The doubler's output falls at the top of the band, where the quad's input is lowest,
 and this limits both pout and spur_mc (`runs/outbuf_attempts.rst`). Supply pushing is high because
 the varactor's bias follows the core's common mode, which follows VDD (`doc/design_review.rst`,
@@ -117,19 +117,19 @@ CPU time of one `signoff sim` of each bench at tt on this machine, one ngspice t
 
 | Bench | Runs | CPU (s) |
 |---|---|---|
-| `tune` | 7 VTUNE points | 59 |
-| `spur` | 3 VTUNE points, 45 ns each | 47 |
-| `enable` | EN 1-0-1, 105 ns | 32 |
-| `pushing` | VDD +-60 mV | 18 |
-| `doubler_only` | 20, 100, 200 mV | 7.3 |
-| `preamp_loop` | two AC sweeps | 1.8 |
-| `varactor_cv` | C-V sweep | 1.6 |
-| `outbuf_gain` | AC sweep | 1.3 |
+| `tune` | 7 VTUNE points | 57 |
+| `spur` | 3 VTUNE points, 45 ns each | 50 |
+| `enable` | EN 1-0-1, 105 ns | 35 |
+| `pushing` | VDD +-60 mV | 19 |
+| `doubler_only` | 20, 100, 200 mV | 8.0 |
+| `preamp_loop` | two AC sweeps | 1.4 |
+| `varactor_cv` | C-V sweep | 2.0 |
+| `outbuf_gain` | AC sweep | 1.2 |
 | `seed_noise` | .noise | 1.3 |
-| `quad_dc` | operating point, one sample | 1.3 |
+| `quad_dc` | operating point, one sample | 1.2 |
 
 The whole `signoff run signoff/chirp.toml` (three corners, 20 mismatch samples of `spur` and
-`quad_dc` at ss_cold) took 1573 s of CPU and 287 s on 8 cores. The 20 `spur` samples are most of
+`quad_dc` at ss_cold) took 1437 s of CPU and 190 s on 8 cores. The 20 `spur` samples are most of
 it.
 
 ## Documents
