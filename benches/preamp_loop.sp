@@ -13,7 +13,8 @@ Ib VIB NB 50u
 Rib VIB NB 1Meg
 XMB NB NB 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 XCnb NB 0 cap_cmim w=20u l=20u
-Ven EN 0 {vdd}
+* both stages enabled
+Venb ENB 0 0
 
 * the doubler at rest drives DOUT, its followers as DC sources
 Vs1 S1 0 0.5
@@ -22,9 +23,9 @@ Xdbl VDD 0 NB EN S1 S2 DOUT doubler
 
 * outbuf opened between the feedback branch and the preamplifier gate
 XI DOUT G 0 outbuf_input
-XP VDD 0 EN G O1 outbuf_preamp
+XP VDD 0 ENB G O1 outbuf_preamp
 XF O1 FB 0 outbuf_feedback
-XO VDD 0 EN O1 OUT outbuf_output
+XO VDD 0 ENB O1 OUT outbuf_output
 Vi G FB DC 0 AC 1
 Ii 0 G DC 0 AC 0
 

@@ -1,5 +1,6 @@
 * Quad tail match and input offset at DC
 .include ../circuits/quad.sp
+.include ../circuits/doubler.sp
 
 * supply
 Vsupply SUPPLY 0 {vdd}
@@ -8,11 +9,10 @@ Rsupply SUPPLY VDD 0.5
 * tails enabled, as in the doubler
 Venable NT 0 {vdd}
 
-* gate bias from a copy of the doubler's stack at 450 uA
-Igate VDD VG 450u
-XMR VG VG YV 0 sg13_lv_nmos w=140u l=0.25u ng=28
-XMS YV NT XV 0 sg13_lv_nmos w=60u l=0.13u ng=12
-XMX XV XV 0 0 sg13_lv_nmos w=200u l=0.5u ng=40
+* bias current and the doubler's own gate bias stack
+Ibias VDD NB 50u
+XMB NB NB 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+Xbias VDD 0 NB NT VG doubler_bias
 
 * differential gate voltage around the bias
 Vdiff GA GB 0

@@ -1,21 +1,7 @@
 * Frequency doubler
-.subckt doubler VDD VSS NB EN S1 S2 DOUT
 
-* input coupling, bottom plates on the follower side
-* 15.5u x 15.5u: 0.36 pF against about 0.11 pF of quad gate. A larger coupling
-* needs more charge from the gate bias stack after EN and slows its settling.
-XCA GA S1 cap_cmim w=15.5u l=15.5u
-XCB GB S2 cap_cmim w=15.5u l=15.5u
-XCAp S1 VSS cparasitic c=43f
-XCBp S2 VSS cparasitic c=43f
-
-* gate bias resistors
-* 300 ohm: the common-mode error left on the couplings at enable decays through
-* 150 ohm and the stack, and 0.84 of the coupled signal is kept at 1.7 GHz
-XRA GA VG VSS rsil w=1u l=42u b=0
-XRB GB VG VSS rsil w=1u l=42u b=0
-
-* gate bias stack
+* Gate bias stack of the quad
+.subckt doubler_bias VDD VSS NB EN VG
 * VG is one quad VGS above the diode XMV3, which sets the tails' voltage, so the
 * tail current tracks the stack across corners. The stack is the only thing that
 * holds VG. S1 and S2 rise by 0.15 to 0.21 V when the core starts, 0.3 to 0.7 ns
@@ -40,6 +26,31 @@ XMUN PU NB VSS VSS sg13_lv_nmos w=0.16u l=1u
 * 16 pF: holds PU against XMU's drain step at enable
 XCU PU VDD cap_cmim w=104u l=104u
 
+* wire loads
+XCw1 YV VSS cparasitic c=2f
+XCw2 ZV VSS cparasitic c=2f
+XCw3 PU VSS cparasitic c=2f
+.ends doubler_bias
+
+.subckt doubler VDD VSS NB EN S1 S2 DOUT
+
+* input coupling, bottom plates on the follower side
+* 15.5u x 15.5u: 0.36 pF against about 0.11 pF of quad gate. A larger coupling
+* needs more charge from the gate bias stack after EN and slows its settling.
+XCA GA S1 cap_cmim w=15.5u l=15.5u
+XCB GB S2 cap_cmim w=15.5u l=15.5u
+XCAp S1 VSS cparasitic c=43f
+XCBp S2 VSS cparasitic c=43f
+
+* gate bias resistors
+* 300 ohm: the common-mode error left on the couplings at enable decays through
+* 150 ohm and the stack, and 0.84 of the coupled signal is kept at 1.7 GHz
+XRA GA VG VSS rsil w=1u l=42u b=0
+XRB GB VG VSS rsil w=1u l=42u b=0
+
+* gate bias stack
+Xbias VDD VSS NB EN VG doubler_bias
+
 * load
 * 966 ohm: the quad drains and the buffer's input set DOUT's impedance at 2f0, and the load
 * sets it at f0, so a higher one lifts f0 more than 2f0
@@ -54,9 +65,6 @@ XCw2 S2 VSS cparasitic c=3f
 XCw3 GA VSS cparasitic c=3f
 XCw4 GB VSS cparasitic c=3f
 XCw5 VG VSS cparasitic c=5f
-XCw6 YV VSS cparasitic c=2f
-XCw7 ZV VSS cparasitic c=2f
-XCw8 PU VSS cparasitic c=2f
 XCw9 DOUT VSS cparasitic c=3f
 XCw10 NB VSS cparasitic c=3f
 XCw11 EN VSS cparasitic c=3f

@@ -15,11 +15,7 @@ XCwd DOUT VSS cparasitic c=3f
 .ends outbuf_input
 
 * Cascode common-source preamplifier
-.subckt outbuf_preamp VDD VSS EN G O1
-* enable inverter
-XMip ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMin ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-
+.subckt outbuf_preamp VDD VSS ENB G O1
 * cascode gate two diode drops above VSS, about 1.0 V (tt), fed from VDD
 * The switch sits at the top, so EN drives gates only, and VC is pulled to VSS while disabled,
 * which turns the stage off.
@@ -49,7 +45,6 @@ XCws S1 VSS cparasitic c=3f
 XCwo O1 VSS cparasitic c=4f
 XCwc VC VSS cparasitic c=2f
 XCwx X1 VSS cparasitic c=1f
-XCwi ENB VSS cparasitic c=1f
 XCwv EV VSS cparasitic c=1f
 .ends outbuf_preamp
 
@@ -60,15 +55,13 @@ XRf O1 G VSS rsil w=0.5u l=70u b=0
 .ends outbuf_feedback
 
 * Open-drain cascode, gate on O1
-.subckt outbuf_output VDD VSS EN O1 OUT
+.subckt outbuf_output VDD VSS ENB O1 OUT
 * 45u/0.13u: 3.6 mA (tt), 2.2 mA (ss_cold); narrow to keep O1's capacitance low
 XM3 N3 O1 VSS VSS sg13_lv_nmos w=45u l=0.13u ng=15
 * 45u/0.13u cascode: keeps M3 saturated at ss_cold, and its gate EC is the output's enable
 XM4 OUT EC N3 VSS sg13_lv_nmos w=45u l=0.13u ng=15
 
-* enable inverter and cascode gate switch
-XMop ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMon ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* cascode gate switch
 * 4u/0.13u: charges EC in about 0.5 ns
 XMep EC ENB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 XMed EC ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -78,12 +71,17 @@ XCe EC VSS cap_cmim w=20u l=20u
 XCwn N3 VSS cparasitic c=5f
 XCwo OUT VSS cparasitic c=5f
 XCwe EC VSS cparasitic c=2f
-XCwi ENB VSS cparasitic c=1f
 .ends outbuf_output
 
 .subckt outbuf VDD VSS NB EN DOUT OUT
+* enable inverter, shared by both stages
+* 2u/0.13u: drives about 7 um of switch gates in well under 100 ps
+XMip ENB EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMin ENB EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XCwi ENB VSS cparasitic c=2f
+
 XI DOUT G VSS outbuf_input
-XP VDD VSS EN G O1 outbuf_preamp
+XP VDD VSS ENB G O1 outbuf_preamp
 XF O1 G VSS outbuf_feedback
-XO VDD VSS EN O1 OUT outbuf_output
+XO VDD VSS ENB O1 OUT outbuf_output
 .ends outbuf
