@@ -130,5 +130,5 @@ are from the schematic runs named in the last column.
        zero in the preamplifier keep the gain from the quad's drains at f0 below the gain at 2f0:
        -0.55 dB at worst (ss_cold). A buffer without them passed f0 with 4.85 dB more gain, and
        twenty mismatch samples at ss_cold fell to 11.3 dB of spur rejection (16.7 dB with them,
-       20.5 dB after the settling fixes of C1).
+       20.9 dB after the settling fixes of C1).
      - Row ``preamp_f0_gain`` (``outbuf_gain`` AC bench, every corner).

@@ -77,11 +77,11 @@ Measured
      - Run
    * - Doubler tail mismatch, sigma
      - 0.75%
-     - 0.50%, an f0 term near 0.008
+     - 0.34%, an f0 term near 0.005
      - ``quad_dc``, 20 samples at ss_cold
    * - Quad offset, sigma
      - 1 mV
-     - 1.86 mV
+     - 1.40 mV
      - ``quad_dc``, 20 samples at ss_cold
    * - Quad input, peak differential
      - 0.2 V
@@ -94,14 +94,14 @@ Measured
      - ``spur``
    * - Spur in every mismatch sample
      - 24 dB
-     - 20.5 to 44.2 dB, 4 of 20 samples under 24 dB, every low one an f0 spur at the top of the band
+     - 20.9 to 42.1 dB, 4 of 20 samples under 24 dB, every low one an f0 spur at the top of the band
      - ``spur``, 20 samples at ss_cold
    * - Core common-mode f0 against the differential f0
      - 
      - -50.9 dB (tt)
      - ``spur`` (``core_cm_f0_db``)
 
-The random terms are larger than budgeted at the top of the band. The quad's offset is 1.86 mV
+The random terms are larger than budgeted at the top of the band. The quad's offset is 1.40 mV
 instead of 1 mV, and its input there is 0.116 V at ss_cold instead of 0.2 V, and the f0 term of an
 offset grows as the input falls while 2f0 falls with its square. The systematic spur is 6 dB
 worse than the 45 dB target, which leaves less room for them.

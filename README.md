@@ -54,12 +54,12 @@ samples at ss_cold. Rows that are missed stand in `signoff/pending` with their r
 | function_tt (GHz, VTUNE = VDD/2) | 3.4 to 4.5, tt | 4.207 | | | met |
 | function (doubling) | 1.98 to 2.02 | 2.000 | 2.000 | 2.000 | met |
 | spur (dB) | at least 30 | 39.3 | 38.5 | 40.4 | met |
-| spur_mc (dB, 20 samples) | at least 24 | | 20.5 to 44.2 | | missed, 4 of 20 under |
+| spur_mc (dB, 20 samples) | at least 24 | | 20.9 to 42.1 | | missed, 4 of 20 under |
 | startup (ns) | at most 20 | 1.9 | 3.8 | 3.4 | met |
-| startup_mc (ns, 20 samples) | at most 20 | | 3.0 to 5.0 | | met |
+| startup_mc (ns, 20 samples) | at most 20 | | 3.0 to 4.6 | | met |
 | pout (dBm) | at least -15 | -25.0 | -30.6 | -28.2 | missed |
 | power (mW) | at most 15, tt | 14.42 | | | met |
-| preamp_stability (deg) | at least 45 | 131.9 | 135.5 | 133.1 | met |
+| preamp_stability (deg) | at least 45 | 131.9 | 135.9 | 133.0 | met |
 | model_agreement (%) | at most 3 | | | | not built (model) |
 | phase_noise (dBc/Hz, stretch) | at most -70 | | | | not built (model) |
 | pushing (MHz/V, stretch) | at most 300 | 7968 | 7862 | 8227 | missed (stretch) |
@@ -81,7 +81,7 @@ The project's own rows:
 | varactor_ratio | at least 2.6 | 2.90 | 2.82 | 2.98 | met |
 | varactor_step (V) | 0.15 to 0.95 | 0.68 | 0.59 | 0.77 | met |
 | doubler_spur (dB) | at least 45 | 195 | 182 | 190 | met |
-| tail_mismatch (%, sigma of 20 samples) | at most 0.75 | | 0.50 | | met |
+| tail_mismatch (%, sigma of 20 samples) | at most 0.75 | | 0.34 | | met |
 
 Output power across the tuning range at tt is -25.0, -21.1 and -19.5 dBm at VTUNE = 0, VDD/2 and
 VDD (`spur`). The doubler's output falls at the top of the band, where the quad's input is lowest,
