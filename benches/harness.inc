@@ -1,7 +1,4 @@
 * bench sources around chirp_vco
-* 5.6 uA held for 5 ps: 17.8 pA/rtHz across VL and VR, from seed_noise at tt
-.param noise_sigma=5.6u
-
 * supplies through 0.5 ohm
 Vsupply SUPPLY 0 {vdd+dvdd}
 Rsupply SUPPLY VDD 0.5
@@ -28,5 +25,4 @@ Cblock OUT LOAD 20p
 Rload LOAD 0 50
 Cpad OUT 0 150f
 
-* seeded start-up noise across the timing capacitor
-Inoise xvco.xcore.VL xvco.xcore.VR dc 0 trrandom(2 5p 0 {noise_sigma} 0)
+.include seed.inc

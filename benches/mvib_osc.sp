@@ -1,6 +1,7 @@
 Multivibrator oscillation bench
 .include ../circuits/vbias.sp
 .include ../circuits/mvib.sp
+.include ../circuits/mvib_hold.sp
 .include ../circuits/follower.sp
 
 .param tune_fraction=0
@@ -31,7 +32,8 @@ Rtune TUNE VTUNE 1k
 
 * device under test
 Xbias AUX 0 ENB VTUNE VCTL vbias
-X1 VDD 0 VCTL NB ENB D1 D2 EN mvib
+X1 VDD 0 VCTL NB ENB EN D1 D2 VL VR G3 G4 VL VR mvib
+X1h VDD 0 NB ENB EN VL VR G3 G4 mvib_hold
 
 * followers, each loaded like the doubler's input
 * The followers get their own bias master here. On a shared NB their enable step
@@ -49,12 +51,12 @@ RB GB VG 2k
 Vg VG 0 0.5
 
 * seeded start-up noise across the timing nodes
-Inoise x1.VL x1.VR dc 0 trrandom(2 5p 0 {seed_sigma})
+Inoise VL VR dc 0 trrandom(2 5p 0 {seed_sigma})
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(d1) v(d2) i(vdd) v(x1.vl) v(x1.hold)
+save v(d1) v(d2) i(vdd) v(vl) v(x1h.hold)
 
 * windows after EN at 1 ns
 let early_from = 16e-9
@@ -102,8 +104,8 @@ foreach point 0 0.5 1
   meas tran vhigh max vdiff from=46n to=56n
   meas tran vlow min vdiff from=46n to=56n
   meas tran icore avg i(vdd) from=46n to=56n
-  meas tran vl_mean avg v(x1.vl) from=46n to=56n
-  meas tran vl_hold avg v(x1.hold) from=0.5n to=0.9n
+  meas tran vl_mean avg v(vl) from=46n to=56n
+  meas tran vl_hold avg v(x1h.hold) from=0.5n to=0.9n
   meas tran idisabled avg i(vdd) from=0.5n to=0.9n
   let swing = (vhigh-vlow)/2
   if swing < 0.01 or icore > 0 or vl_mean < 0 or vl_hold < 0 or idisabled > 0

@@ -1,11 +1,5 @@
 Ourano-Chirp output spectrum and start-up
-.include ../circuits/vbias.sp
-.include ../circuits/mvib.sp
-.include ../circuits/follower.sp
-.include ../circuits/quad.sp
-.include ../circuits/doubler.sp
-.include ../circuits/outbuf.sp
-.include ../circuits/chirp_vco.sp
+.include circuits.inc
 .include harness.inc
 .param dvdd=0 vtune_frac=0.5 ten=1n toff=1 tback=2
 .options method=gear reltol=1e-4

@@ -1,6 +1,7 @@
 Varactor C-V bench
 .include ../circuits/vbias.sp
 .include ../circuits/mvib.sp
+.include ../circuits/mvib_hold.sp
 
 .param tune_fraction=0
 
@@ -24,10 +25,11 @@ Rtune TUNE VTUNE 1k
 
 * device under test
 Xbias VDD 0 ENB VTUNE VCTL vbias
-X1 VDD 0 VCTL NB ENB D1 D2 EN mvib
+X1 VDD 0 VCTL NB ENB EN D1 D2 VL VR G3 G4 VL VR mvib
+X1h VDD 0 NB ENB EN VL VR G3 G4 mvib_hold
 
 * probe current across the timing nodes
-Iprobe x1.VL x1.VR dc 0 ac 1
+Iprobe VL VR dc 0 ac 1
 
 .control
 set num_threads=1
@@ -46,7 +48,7 @@ while k < points
   let vcontrol = v(vctl)
   set vcontrol = "$&vcontrol"
   ac lin 1 2e9 2e9
-  let admittance = -1/(v(x1.vl)-v(x1.vr))
+  let admittance = -1/(v(vl)-v(vr))
   let cnet = imag(admittance)/(2*pi*2e9)*1e15
   set cnet = "$&cnet"
   set clist = ( $clist $cnet )

@@ -10,14 +10,15 @@ XCB NB VSS cap_cmim w=40u l=40u
 * 2.4 pF: holds NB through the legs' drain steps at enable
 XCBp NB VSS cparasitic c=5f
 
-* enable inverter, the only logic in the IP
+* enable inverter
 XMIP ENB EN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 XMIN ENB EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 * 4u/2u: drives the header gate in under 100 ps
 
 * blocks
 Xtune VDD VSS ENB VTUNE VCTL vbias
-Xcore VDD VSS VCTL NB ENB D1 D2 EN mvib
+Xcore VDD VSS VCTL NB ENB EN D1 D2 VL VR G3 G4 VL VR mvib
+Xhold VDD VSS NB ENB EN VL VR G3 G4 mvib_hold
 Xfollow VDD VSS NB EN D1 D2 S1 S2 follower
 Xdouble VDD VSS NB EN S1 S2 DOUT doubler
 Xbuffer VDD VSS NB EN DOUT OUT outbuf
