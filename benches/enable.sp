@@ -6,14 +6,14 @@ Ourano-Chirp enable 1-0-1
 
 .control
 set num_threads=1
-save v(xvco.D1) v(xvco.D2) v(xvco.NB) v(IBIAS) v(xvco.xdouble.GA) v(xvco.xdouble.GB) i(Vsupply) i(Vsupplyo)
+save v(EN) v(xvco.D1) v(xvco.D2) v(xvco.NB) v(IBIAS) v(xvco.xdouble.GA) v(xvco.xdouble.GB) v(xvco.S1) v(xvco.S2) v(xvco.xbuffer.O1) i(Vsupply) i(Vsupplyo)
 tran 5p 105n 0 2p
 let vcore = v(xvco.D1) - v(xvco.D2)
 
 * preset every measure, so that a failed one is caught
 let nbfinal = -1
 let nbworst = -1
-let nbsettle = -1
+let enedge = -1
 let early1 = -1
 let early2 = -1
 let late1 = -1
@@ -24,30 +24,39 @@ let iooff = 1
 let swing = -1
 let tsecond = -1
 
-* NB after the first enable, against its value at 20 to 25 ns
-meas tran nbfinal avg v(xvco.NB) from=20n to=25n
-let nbdev = abs(v(xvco.NB) / nbfinal - 1)
-meas tran nbworst max nbdev from=1.1n to=25n
-let nb_settle_ns = 0
-if nbworst gt 0.01
-  meas tran nbsettle when nbdev=0.01 cross=LAST from=1.1n to=25n
-  if nbsettle lt 0
-    echo "error: NB settling not found"
-    quit 1
-  end
-  let nb_settle_ns = (nbsettle - 1.1n) * 1e9
+* EN edge, its 50% point
+let enhalf = vecmax(v(en)) / 2
+meas tran enedge when v(en)=enhalf rise=1
+if enedge lt 0
+  echo "error: no EN edge"
+  quit 1
 end
+
+* NB's largest deviation after the first enable, against its value at 20 to 25 ns
+meas tran nbfinal avg v(xvco.NB) from=20n to=25n
+if nbfinal le 0
+  echo "error: no NB level"
+  quit 1
+end
+let nbdev = abs(v(xvco.NB) / nbfinal - 1)
+meas tran nbworst max nbdev from=enedge to=25n
+if nbworst lt 0
+  echo "error: NB deviation not measured"
+  quit 1
+end
+let nb_dev_pct = nbworst * 100
 
 * frequency drift between the tune bench's window and a late one
 meas tran early1 when vcore=0 rise=1 td=15n
 meas tran early2 when vcore=0 rise=11 td=15n
 meas tran late1 when vcore=0 rise=1 td=38n
 meas tran late2 when vcore=0 rise=11 td=38n
-if nbfinal le 0 or early1 lt 0 or early2 lt 0 or late1 lt 0 or late2 lt 0
+if early1 lt 0 or early2 lt 0 or late1 lt 0 or late2 lt 0
   echo "error: no oscillation after the first enable"
   quit 1
 end
 let freq_drift_pct = abs((late2 - late1) / (early2 - early1) - 1) * 100
+let period = (late2 - late1) / 10
 
 * pin voltage and supply current while disabled
 meas tran vbias_off max v(IBIAS) from=51n to=80n
@@ -70,28 +79,64 @@ if swing le 0 or tsecond lt 0
 end
 let restart_ns = (tsecond - 80.1n) * 1e9
 
-echo "nb_settle_ns = $&nb_settle_ns"
+echo "nb_dev_pct = $&nb_dev_pct"
 echo "freq_drift_pct = $&freq_drift_pct"
 echo "vibias_off_v = $&vibias_off_v"
 echo "idle_ua = $&idle_ua"
 echo "restart_ns = $&restart_ns"
 
-* quad gate bias, the mean of GA and GB over 1 ns windows after the first enable
+* settling of the nodes that step at enable
+* A one-period sliding average, over the window that ends at each time, removes the
+* swing. The settling time is the last crossing of 1% of its value at 20 to 25 ns,
+* interpolated between two 5 ps points, counted from the EN edge.
 let gcm = (v(xvco.xdouble.GA) + v(xvco.xdouble.GB)) / 2
-linearize gcm
-let per_ns = 200
-let gfinal = mean(gcm[20*per_ns, 25*per_ns - 1])
-let gate_settle_ns = 0
-let w = 1
-while w lt 25
-  let first = w * per_ns
-  let gwindow = mean(gcm[first, first + per_ns - 1])
-  if abs(gwindow / gfinal - 1) gt 0.01
-    let gate_settle_ns = w + 1 - 1.1
+let scm = (v(xvco.S1) + v(xvco.S2)) / 2
+let o1 = v(xvco.xbuffer.O1)
+set period_s = "$&period"
+set enedge_s = "$&enedge"
+linearize gcm scm o1
+let period = $period_s
+let enedge = $enedge_s
+let step = 5p
+let window = floor(period / step + 0.5)
+let first = floor(enedge / step) + window + 1
+let last = floor(25n / step)
+let final_first = floor(20n / step)
+foreach node gcm scm o1
+  let wave = $node
+  let running = integ(wave)
+  let final = mean(wave[final_first, last])
+  if final le 0
+    echo "error: no final level of $node"
+    quit 1
   end
-  let w = w + 1
+  let late = -1
+  let dev_late = 0
+  let dev_next = 0
+  let k = first
+  while k lt last
+    let dev = abs((running[k] - running[k - window]) / (window * step) / final - 1)
+    if dev gt 0.01
+      let late = k
+      let dev_late = dev
+      let kn = k + 1
+      let dev_next = abs((running[kn] - running[kn - window]) / (window * step) / final - 1)
+    end
+    let k = k + 1
+  end
+  let settle = 0
+  if late ge 0
+    if late ge last - 1
+      echo "error: $node not settled by 25 ns"
+      quit 1
+    end
+    let tcross = time[late] + step * (dev_late - 0.01) / (dev_late - dev_next)
+    let settle = (tcross - enedge) * 1e9
+  end
+  if late lt 0
+    let settle = (time[first] - enedge) * 1e9
+  end
+  echo "{$node}_settle_ns = $&settle"
 end
-
-echo "gate_settle_ns = $&gate_settle_ns"
 .endc
 .end

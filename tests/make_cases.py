@@ -75,6 +75,17 @@ def main():
     write("ramp_spur.dat", {"time": time, "vout": envelope * tones(time, f0, (0.02, 0.1, 0.02)),
                             "vcore": fast * core + 1e-6 * np.sin(2 * np.pi * 0.9e9 * time)})
 
+    # f0 spur at -45 dB beside the bias-tee's ring at 251 MHz, a tone off the harmonic grid
+    spur = 0.1 * 10 ** (-45 / 20)
+    ring = 0.05 * np.sin(2 * np.pi * 251e6 * time + 0.7)
+    write("off_grid_ring.dat", {"time": time, "vout": tones(time, f0, (spur, 0.1, 0.0)) + ring,
+                                "vcore": core})
+
+    # f0 spur at -45 dB at a frequency whose cycles do not fill the record
+    odd = 2.0137e9
+    write("off_grid_f0.dat", {"time": time, "vout": tones(time, odd, (spur, 0.1, 0.0)),
+                              "vcore": 0.3 * np.sin(2 * np.pi * odd * time)})
+
     # broken records
     short = time[time <= 5e-9]
     write("short.dat", {"time": short, "vout": tones(short, f0, (0.0, 0.1, 0.0)),
@@ -84,6 +95,13 @@ def main():
     write("no_header.dat", {"time": time, "vout": tones(time, f0, (0.002, 0.1, 0.001)), "vcore": core},
           header=False)
     write("no_core.dat", {"time": time, "vout": tones(time, f0, (0.002, 0.1, 0.001))})
+
+    nan_vout = tones(time, f0, (0.002, 0.1, 0.001))
+    nan_vout[700] = np.nan
+    write("nan.dat", {"time": time, "vout": nan_vout, "vcore": core})
+    backwards = time.copy()
+    backwards[900], backwards[901] = backwards[901], backwards[900]
+    write("backwards.dat", {"time": backwards, "vout": tones(time, f0, (0.002, 0.1, 0.001)), "vcore": core})
 
     garbled = os.path.join(CASES, "garbled.dat")
     with open(os.path.join(CASES, "levels.dat")) as handle:

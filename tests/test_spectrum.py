@@ -26,6 +26,11 @@ def test_levels():
     assert result["core_cm_f0_db"] == pytest.approx(20 * math.log10(0.003 / 0.3), abs=0.1)
 
 
+@pytest.mark.parametrize("name", ["off_grid_ring.dat", "off_grid_f0.dat"])
+def test_off_grid_spur_at_45_db(name):
+    assert figures(name)["spur_rejection_db"] == pytest.approx(45.0, abs=0.3)
+
+
 @pytest.mark.parametrize("name", ["f0_worse.dat", "f3_worse.dat"])
 def test_worse_spur_is_picked(name):
     assert figures(name)["spur_rejection_db"] == pytest.approx(20 * math.log10(0.1 / 0.004), abs=0.1)
@@ -50,7 +55,8 @@ def test_combine_takes_worst(order):
 
 
 @pytest.mark.parametrize("name", ["short.dat", "truncated.dat", "no_header.dat", "no_core.dat",
-                                  "garbled.dat", "missing.dat"])
+                                  "garbled.dat", "missing.dat", "nan.dat",
+                                  "backwards.dat"])
 def test_broken_record_fails(name):
     with pytest.raises(spectrum.RecordError):
         figures(name)
