@@ -1,13 +1,16 @@
 * Doubler conversion and spurs without followers
 .include ../circuits/quad.sp
 .include ../circuits/doubler.sp
+.include ../circuits/outbuf.sp
 
 .param f0=2e9
 .param amp_mv=200
 
-* supply, bias and enable
+* supplies, bias and enable
 Vsupply SUPPLY 0 {vdd}
 Rsupply SUPPLY VDD 0.5
+Vsupplyo SUPPLYO 0 {vddo}
+Rsupplyo SUPPLYO VDDO 0.5
 Ibias VDD NB 50u
 Rbias NB 0 1meg
 XMB NB NB 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
@@ -21,15 +24,20 @@ Rp DP S1 60
 Rn DN S2 60
 
 Xdoubler VDD 0 NB EN S1 S2 DOUT doubler
-* buffer input behind its 55 fF coupling
-Cload DOUT 0 100f
+
+* the output buffer as the load, into the bias-tee and 50 ohm
+Xbuffer VDD 0 NB EN DOUT OUT outbuf
+Lfeed VDDO OUT 20n
+Cblock OUT LOAD 20p
+Rload LOAD 0 50
+Cpad OUT 0 150f
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4
 save v(dout) v(xdoubler.ga) v(xdoubler.gb)
 let failed = 0
-foreach level 20 100 200
+foreach level 20 150 200
   alterparam amp_mv = $level
   reset
   tran 1p 16n 10n 1p

@@ -3,11 +3,14 @@ Multivibrator oscillation bench
 .include ../circuits/mvib.sp
 .include ../circuits/mvib_hold.sp
 .include ../circuits/follower.sp
+.include ../circuits/quad.sp
+.include ../circuits/doubler.sp
+.include ../circuits/outbuf.sp
 
 .param tune_fraction=0
 .param enable_start=0
-* 4.7 uA held for 5 ps matches the core's 15 pA/rtHz across VL and VR near 2 GHz (tt)
-.param seed_sigma=4.7u
+* the core's own EN edge
+.param ten=1n
 
 * core supply alone, so that its current reads directly
 * The bias divider runs from AUX, so the disabled current is the core's own.
@@ -35,23 +38,20 @@ Xbias AUX 0 ENB VTUNE VCTL vbias
 X1 VDD 0 VCTL NB ENB EN D1 D2 VL VR G3 G4 VL VR mvib
 X1h VDD 0 NB ENB EN VL VR G3 G4 mvib_hold
 
-* followers, each loaded like the doubler's input
+* followers into the doubler and buffer as built
 * The followers get their own bias master here. On a shared NB their enable step
 * moves NB by 16 mV (tt), which the whole-circuit enable testbench covers.
 IbiasF AUX NBF 50u
 XMBF NBF NBF 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 XCBF NBF 0 cap_cmim w=36.5u l=36.5u
 Xfollow AUX 0 NBF EN D1 D2 S1 S2 follower
-CA S1 GA 5p
-CB S2 GB 5p
-CAp GA 0 0.7p
-CBp GB 0 0.7p
-RA GA VG 2k
-RB GB VG 2k
-Vg VG 0 0.5
+Xdouble AUX 0 NBF EN S1 S2 DOUT doubler
+Xbuffer AUX 0 NBF EN DOUT OUT outbuf
+Rout AUX OUT 50
 
-* seeded start-up noise across the timing nodes
-Inoise VL VR dc 0 trrandom(2 5p 0 {seed_sigma})
+* seeded start-up noise across the timing nodes, as in the whole-circuit benches
+Vnoise NOISE 0 dc 0 trrandom(2 10p 0 3.98u 0)
+Bseed VL VR i=v(NOISE)*u(time-{ten})
 
 .control
 set num_threads=1

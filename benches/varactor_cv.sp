@@ -15,16 +15,20 @@ Rbias AUX NB 1meg
 XMB NB NB 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 XCB NB 0 cap_cmim w=36.5u l=36.5u
 
-* core held disabled, so the operating point is stable
+* vbias enabled and the core disabled, with VL and VR held at their running mean
+* VCTL and the varactor's plates then sit where they run, while the disabled core adds
+* only its fixed capacitance. An enabled core's negative resistance and virtual
+* inductance would swamp the probe's reactance.
 Ven EN 0 0
 Venb ENB 0 {vdd}
+Venbt ENBT 0 0
 
 * tuning input through 1 kohm
 Vtune TUNE 0 {tune_fraction*vdd}
 Rtune TUNE VTUNE 1k
 
 * device under test
-Xbias VDD 0 ENB VTUNE VCTL vbias
+Xbias VDD 0 ENBT VTUNE VCTL vbias
 X1 VDD 0 VCTL NB ENB EN D1 D2 VL VR G3 G4 VL VR mvib
 X1h VDD 0 NB ENB EN VL VR G3 G4 mvib_hold
 
@@ -76,7 +80,7 @@ if cmin < 1 or cmax <= cmin
   quit 1
 end
 
-* VCTL at mid capacitance, interpolated
+* VTUNE at mid capacitance, interpolated
 let cmid = (cmin+cmax)/2
 let vmid = -1
 let k = 2
