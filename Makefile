@@ -1,9 +1,12 @@
 # Ourano-Chirp
 CONFIG := signoff/chirp.toml
+LONG := runs/long.toml
 CORNER ?= tt
 SAMPLES ?= 200
+CROSSINGS := ss_cold ff_hot_low ss_bcs_cold ff_wcs_hot
+BLOCK_BENCHES := mvib_osc varactor_cv follower_gate doubler_only outbuf_gain preamp_loop
 
-.PHONY: all tt test mismatch clean
+.PHONY: all tt test sweep mismatch crossings clean
 
 all: tt
 
@@ -22,9 +25,21 @@ test:
 		signoff run $$config || exit 1; \
 	done
 
+# nine tuning points of the spur bench at each corner, outside CI
+sweep:
+	for corner in tt ss_cold ff_hot; do \
+		signoff sim $(LONG) spur_sweep --corner $$corner --samples 0 || exit 1; \
+	done
+
 # long mismatch sweep of the spur bench, outside CI
 mismatch:
 	signoff sim $(CONFIG) spur --corner ss_cold --samples $(SAMPLES)
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings:
+	for corner in $(CROSSINGS); do \
+		signoff sim $(LONG) $(BLOCK_BENCHES) --corner $$corner --samples 0 || true; \
+	done
 
 clean:
 	rm -rf build

@@ -51,7 +51,7 @@ Rout AUX OUT 50
 
 * seeded start-up noise across the timing nodes, as in the whole-circuit benches
 Vnoise NOISE 0 dc 0 trrandom(2 10p 0 3.98u 0)
-Bseed VL VR i=v(NOISE)*u(time-{ten})
+Bseed VL VR i=v(NOISE)*min(max((time-{ten})/100p, 0), 1)
 
 .control
 set num_threads=1
