@@ -5,7 +5,7 @@ Question: does returning the varactor's sources and drains to an always-on, VSS-
 node bring supply pushing under the stretch row's 300 MHz/V, while the enable and start-up rows
 still hold?
 
-Circuit: ``runs/f9_varactor_return.patch`` on commit 5e0c3c4 (apply with ``git apply``). The
+Circuit: ``runs/f9_varactor_return.patch`` on commit 0c7c26d (apply with ``git apply``). The
 returns RETL and RETR of ``mvib`` go to a node RET in ``mvib_hold``, set by 2 uA from NB through
 a PMOS mirror into an 8u/0.5u diode (about 0.27 V at tt) and bypassed by 3.4 pF. RET is never
 switched. Because XL and XR no longer follow VL, the pull-up of ``vbias`` is removed and
