@@ -11,7 +11,6 @@ set wr_vecnames
 * enough digits that the short steps at the EN edge keep distinct times
 set numdgt=15
 save v(xvco.D1) v(xvco.D2) v(LOAD) i(Vsupply) i(Vsupplyo) v(VDD) v(VDDO) i(Vseed)
-let count = @vpoints[dc]
 let power = vector(count)
 let seed_rms = vector(count)
 

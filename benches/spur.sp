@@ -1,7 +1,7 @@
 Ourano-Chirp output spectrum and start-up
 * bottom, middle and top of the tuning range
-* The point count reaches the control block as the value of Vpoints.
+* The point count reaches the control block as a constant vector.
 .param points=3
-Vpoints NCOUNT 0 {points}
+.csparam count={points}
 .include spur.inc
 .end

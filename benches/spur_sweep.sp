@@ -1,6 +1,6 @@
 Ourano-Chirp output spectrum and start-up over nine tuning points
-* The point count reaches the control block as the value of Vpoints.
+* The point count reaches the control block as a constant vector.
 .param points=9
-Vpoints NCOUNT 0 {points}
+.csparam count={points}
 .include spur.inc
 .end
