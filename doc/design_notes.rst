@@ -121,3 +121,20 @@ beating amplitude in mismatch samples with large f0 spurs, and the bias-tee's se
 enable, larger than the tone, passed for output. Each period of f0 is now fitted with an offset,
 a slope and the f0, 2f0 and 3f0 tones, and pytest holds the three cases (``ramp_fourth``,
 ``ramp_spur``, ``ramp_step``).
+
+Seed source frozen or silent
+----------------------------
+
+The start-up source held one draw for the whole run when each draw lasted 5 ps under
+``tran 5p 45n 0 2p``, so a constant 4 uA flowed across VL and VR. It made a coherent f0 spur of
+39 dB at nominal and gave every mismatch sample the same offset, and the start-up rows measured
+a kick. With 10 ps draws the source varies. Delaying it to the EN edge with trrandom's own delay
+argument gave a source that stays at zero for the whole run: in ngspice 45 a delayed trrandom
+only updates when an undelayed one shares the deck. A start-up figure taken with such a source
+measures the growth from numerical noise, which is far slower (a trial of this kind read 17.6 ns
+at the top of the band at ss_cold). The source is now an undelayed trrandom gated by a 100 ps
+ramp at the EN edge in a behavioural current source of the bench, and ``seed_noise`` holds its rms,
+its mean and its value before EN to rows. A step in place of the ramp cut the time step to the
+minimum at the edge, and the records then held repeated time points at the 11 digits that
+``wrdata`` writes by default. The spectrum reader refuses such records, and the spur bench now
+writes 16 digits.
