@@ -3,7 +3,7 @@ CONFIG := signoff/chirp.toml
 CORNER ?= tt
 SAMPLES ?= 200
 
-.PHONY: all tt test mismatch clean
+.PHONY: all tt test mismatch layout clean
 
 all: tt
 
@@ -21,6 +21,13 @@ test:
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# drawn cells, each KLayout run with its own temporary folder
+PDK_ROOT ?= /opt/pdk
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+layout:
+	mkdir -p build/klayout-quad
+	TMPDIR=$(CURDIR)/build/klayout-quad $(KLAYOUT) -r layout/quad.py
 
 # long mismatch sweep of the spur bench, outside CI
 mismatch:

@@ -22,13 +22,4 @@ XMT2 T2 NT R2 VSS sg13_lv_nmos w=40u l=0.13u ng=8
 XRT1 R1 VSS VSS rsil w=2u l=160u b=0
 XRT2 R2 VSS VSS rsil w=2u l=160u b=0
 
-* wire loads
-XCw1 GA VSS cparasitic c=3f
-XCw2 GB VSS cparasitic c=3f
-XCw3 T1 VSS cparasitic c=2f
-XCw4 T2 VSS cparasitic c=2f
-XCw5 NT VSS cparasitic c=3f
-XCw6 DOUT VSS cparasitic c=3f
-XCw7 R1 VSS cparasitic c=2f
-XCw8 R2 VSS cparasitic c=2f
 .ends quad
