@@ -12,7 +12,7 @@ tt:
 	signoff sim $(CONFIG) tune spur pushing enable preamp_loop outbuf_gain --corner $(CORNER) --samples 0
 
 # the README's test command
-test:
+test: layout
 	python3 -m pytest -q tests
 	@echo "== signoff/pending"
 	@cat signoff/pending
@@ -28,6 +28,7 @@ KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 layout:
 	mkdir -p build/klayout-quad
 	TMPDIR=$(CURDIR)/build/klayout-quad $(KLAYOUT) -r layout/quad.py
+	python3 layout/rules.py build/quad.gds
 
 # long mismatch sweep of the spur bench, outside CI
 mismatch:
