@@ -169,7 +169,10 @@ quad_finger = min(BIG_W / BIG_NG, SMALL_W / SMALL_NG)
 row_height = max(BIG_W / BIG_NG, SMALL_W / SMALL_NG)
 tail_finger = TAIL_W / TAIL_NG
 
-# channel slots, pairs of nets share a slot pair (a, b)
+# channel slots
+# Net 1 of each pair runs its trunks at -a and +b and net 2 at +a and -b, joined by a Metal4 jog
+# at a height of its own. Both nets then have the same lengths of every metal.
+NETS = {"T": ("T1", "T2"), "G": ("GA", "GB"), "R": ("R1", "R2"), "M": ("mid1", "mid2")}
 slot = {name: (SLOT * (2 * index + 1), SLOT * (2 * index + 2)) for index, name in enumerate("TGRM")}
 XC = 8 * SLOT + 0.8
 jog = {"T": 1.6, "G": 0.6, "R": 2.6, "M": 3.6}
@@ -255,6 +258,8 @@ def quarter(frame, upper):
     frame.place(link, x_link, y_td)
 
     # resistor half
+    # The upper quarters hold the first half of each tail resistor (R to mid) and the lower
+    # quarters the second (mid to VSS), so that both halves join in series across the centre.
     x_res = x_device + 0.3
     frame.place(resistor, x_res, YR)
     terminals = [box for box in boxes(resistor, "Metal1") if box.top < 0]
@@ -264,7 +269,7 @@ def quarter(frame, upper):
     frame.place(pin_stack, x_p, y_pin)
     r_slot, m_slot = slot["R"][0 if upper else 1], slot["M"][0 if upper else 1]
     track(frame, m_slot - TRUNK / 2, x_p, y_pin)
-    piece(f"M{own}", sx * m_slot, sy * y_pin)
+    piece(f"mid{own}", sx * m_slot, sy * y_pin)
     if upper:
         frame.place(pin_stack, x_q, y_pin)
         track(frame, r_slot - TRUNK / 2, x_q + 0.25, y_ts)
@@ -293,6 +298,7 @@ for sy in (-1, 1):
     y0 = y_ring if sy > 0 else -y_ring - TIE
     top.insert(pya.DCellInstArray(pcell("ptap1", w=um(2 * (x_tie_out + TIE)), l=um(TIE)).cell_index(),
                                   pya.DTrans(-x_tie_out - TIE, y0)))
+middle.rect("Metal1", -1.0, y_ring + TIE / 2 - 0.08, 1.0, y_ring + TIE / 2 + 0.08)
 labels.append(("VSS", "Metal1", 0, y_ring + TIE / 2))
 
 # channel trunks and jogs
@@ -307,18 +313,14 @@ def trunk(x, ys):
     middle.rect("Metal3", x - TRUNK / 2, low - grow, x + TRUNK / 2, high + grow)
 
 
-for key in "TGRM":
-    for first, second in ((1, 2), (2, 1)):
-        if key == "G":
-            net = "GA" if first == 1 else "GB"
-        else:
-            net = f"{key}{first}"
+for key, names in NETS.items():
+    for first, net in enumerate(names, start=1):
         a, b = slot[key]
-        # net 1 runs its left trunk at -a and right one at +b, net 2 the mirror
         left_x, right_x = (-a, b) if first == 1 else (-b, a)
         y_jog = jog[key] if first == 1 else -jog[key]
         left = [y for x, y in pieces[net] if x < 0]
         right = [y for x, y in pieces[net] if x > 0]
+        assert all(x in (left_x, right_x) for x, y in pieces[net]), f"{net} reaches a wrong trunk"
         trunk(left_x, left + [y_jog])
         trunk(right_x, right + [y_jog])
         for x, y in pieces[net]:
@@ -356,3 +358,19 @@ os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)
 box = top.dbbox()
 print(f"quad: {box.width():.2f} x {box.height():.2f} um, {box.area():.0f} um2, written to {OUTPUT}")
+
+# view of the drawn layers, with -rd png=FILE
+picture = globals().get("png")
+if picture:
+    view = pya.LayoutView()
+    view.load_layout(OUTPUT, 0)
+    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+    shown = {(1, 0), (5, 0), (8, 0), (10, 0), (14, 0), (24, 0), (30, 0), (50, 0)}
+    for node in view.each_layer():
+        node.visible = (node.source_layer, node.source_datatype) in shown
+    view.max_hier()
+    view.zoom_fit()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.save_image(picture, 640, 900)
+    print(f"quad: view written to {picture}")
