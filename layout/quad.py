@@ -121,7 +121,7 @@ def place_row(frame, x, y, cells):
     return row
 
 
-def gate_strap(frame, device, bus=None):
+def gate_strap(frame, device, bus=False):
     # poly bar 0.18 beyond Activ, one contact a finger
     y = device.bottom
     frame.rect("GatPoly", device.fingers[0] - 0.15, y - 0.50, device.fingers[-1] + 0.15, y - 0.18)
@@ -129,7 +129,7 @@ def gate_strap(frame, device, bus=None):
     for finger in device.fingers:
         frame.place(contact, finger, y - 0.34)
     frame.rect("Metal1", device.fingers[0] - 0.2, y - 0.75, device.fingers[-1] + 0.2, y - 0.22)
-    if bus is not None:
+    if bus:
         stack = via("Metal1", "Metal2")
         for finger in device.fingers:
             frame.place(stack, finger, y - 0.60)
@@ -202,7 +202,7 @@ def quarter(frame, upper):
     own, other = (1, 2) if sx * sy < 0 else (2, 1)
     gate = "GA" if own == 1 else "GB"
 
-    # quad row
+    # place the quad row
     inner, small, big, outer = place_row(frame, x_device, YQ, [quad_dummy, small_cell, big_cell, quad_dummy])
     x_end = outer.right
     x_tie_out = x_end + TIE_GAP
@@ -221,7 +221,7 @@ def quarter(frame, upper):
     if upper:
         labels.append((gate, "Metal2", sx * (x_edge - 0.3), sy * y_gate))
 
-    # quad tracks
+    # wire the quad row
     taps(frame, small.sources, y_ss)
     taps(frame, small.drains, y_sd)
     taps(frame, big.sources, y_bs)
@@ -237,7 +237,7 @@ def quarter(frame, upper):
     piece("DOUT", 0, sy * y_sd)
     piece("VDD", sx * x_vdd, sy * y_bd)
 
-    # tail row
+    # place and wire the tail row
     tail_inner, tail, tail_outer = place_row(frame, x_device, YT, [tail_dummy, tail_cell, tail_dummy])
     for device in (tail_inner, tail_outer):
         gate_strap(frame, device)
@@ -287,7 +287,7 @@ frames = [Frame(-1, 1), Frame(1, 1), Frame(-1, -1), Frame(1, -1)]
 for frame in frames:
     x_tie_out, x_vdd, x_nt, x_edge, y_res_top = quarter(frame, frame.sy > 0)
 
-# substrate ring and the inner tie columns
+# draw the substrate ring and the tie columns beside the channel
 y_ring = y_res_top + 0.53 + TIE_GAP
 for sx in (-1, 1):
     for x in (XC, x_tie_out):
@@ -301,7 +301,7 @@ for sy in (-1, 1):
 middle.rect("Metal1", -1.0, y_ring + TIE / 2 - 0.08, 1.0, y_ring + TIE / 2 + 0.08)
 labels.append(("VSS", "Metal1", 0, y_ring + TIE / 2))
 
-# channel trunks and jogs
+# cross the channel
 stack23 = via("Metal2", "Metal3")
 stack34 = via("Metal3", "Metal4")
 
@@ -329,14 +329,14 @@ for key, names in NETS.items():
         middle.place(stack34, right_x, y_jog)
         middle.rect("Metal4", left_x - 0.15, y_jog - JOG / 2, right_x + 0.15, y_jog + JOG / 2)
 
-# output trunk
+# join the output halves
 y_top = y_ring + TIE + 0.8
 trunk(0, [-y_sd, y_top - 0.1])
 for x, y in pieces["DOUT"]:
     middle.place(stack23, x, y)
 labels.append(("DOUT", "Metal3", 0, y_top - 0.2))
 
-# supply and enable rails
+# join the supply and enable rails
 for sx in (-1, 1):
     middle.rect("Metal3", sx * (x_vdd - RAIL / 2), -y_bd - 0.2, sx * (x_vdd + RAIL / 2), y_ring + TIE / 2 + 0.3)
     middle.rect("Metal3", sx * (x_nt - RAIL / 2), -y_ring - TIE / 2 - 0.3, sx * (x_nt + RAIL / 2), y_nt + 0.2)
@@ -350,7 +350,7 @@ middle.rect("Metal4", -x_nt - RAIL / 2, -y_ring - TIE / 2 - 0.3, x_nt + RAIL / 2
 labels.append(("VDD", "Metal4", 0, y_ring + TIE / 2))
 labels.append(("NT", "Metal4", 0, -y_ring - TIE / 2))
 
-# port labels
+# label the ports
 for text, name, x, y in labels:
     top.shapes(label_layer[name]).insert(pya.DText(text, pya.DTrans(x, y)))
 
