@@ -6,7 +6,7 @@ SAMPLES ?= 200
 CROSSINGS := ss_cold ff_hot_low ss_bcs_cold ff_wcs_hot
 BLOCK_BENCHES := mvib_osc varactor_cv follower_gate doubler_only outbuf_gain preamp_loop
 
-.PHONY: all tt test sweep mismatch crossings clean
+.PHONY: all tt test layout sweep mismatch crossings clean
 
 all: tt
 
@@ -15,7 +15,7 @@ tt:
 	signoff sim $(CONFIG) tune spur pushing enable preamp_loop outbuf_gain --corner $(CORNER) --samples 0
 
 # the README's test command
-test:
+test: layout
 	python3 -m pytest -q tests
 	@echo "== signoff/pending"
 	@cat signoff/pending
@@ -30,6 +30,14 @@ sweep:
 	for corner in tt ss_cold ff_hot; do \
 		signoff sim $(LONG) spur_sweep --corner $$corner --samples 0 || exit 1; \
 	done
+
+# drawn cells, each KLayout run with its own temporary folder
+PDK_ROOT ?= /opt/pdk
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+layout:
+	mkdir -p build/klayout-quad
+	TMPDIR=$(CURDIR)/build/klayout-quad $(KLAYOUT) -r layout/quad.py
+	python3 layout/rules.py build/quad.gds
 
 # long mismatch sweep of the spur bench, outside CI
 mismatch:
