@@ -3,7 +3,7 @@ CONFIG := signoff/chirp.toml
 CORNER ?= tt
 SAMPLES ?= 200
 
-.PHONY: all tt test mismatch clean
+.PHONY: all tt test mismatch layout clean
 
 all: tt
 
@@ -25,6 +25,21 @@ test:
 # long mismatch sweep of the spur bench, outside CI
 mismatch:
 	signoff sim $(CONFIG) spur --corner ss_cold --samples $(SAMPLES)
+
+# drawn cells, one KLayout run each with its own temporary folder
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/mvib.gds
+
+build/mvib.gds: layout/mvib.py
+	mkdir -p build/tmp/mvib
+	TMPDIR=$(CURDIR)/build/tmp/mvib klayout -zz -r layout/mvib.py
+
+# picture for the documents, drawn again with the cell
+doc/mvib_layout.png: layout/mvib.py
+	mkdir -p build/tmp/mvib
+	TMPDIR=$(CURDIR)/build/tmp/mvib klayout -zz -rd png=$@ -r layout/mvib.py
 
 clean:
 	rm -rf build
