@@ -38,8 +38,10 @@ XMT4 VR EN SR VSS sg13_lv_nmos w=30u l=0.13u ng=6
 
 * floating varactor
 * 3.8 pF couplings: about twice the varactor's largest capacitance
-XCV1 XL VL cap_cmim w=50u l=50u
-XCV2 XR VR cap_cmim w=50u l=50u
+* Top plates on VL and VR, so the bottom plate's load falls on the varactor side, where
+* it is in series with the coupling.
+XCV1 VL XL cap_cmim w=50u l=50u
+XCV2 VR XR cap_cmim w=50u l=50u
 * 260u/0.5u: f0 from 2.61 down to 1.60 GHz (tt)
 XMV1 XL VCTL XL VSS sg13_lv_nmos w=260u l=0.5u ng=52
 XMV2 XR VCTL XR VSS sg13_lv_nmos w=260u l=0.5u ng=52
@@ -47,27 +49,4 @@ XMV2 XR VCTL XR VSS sg13_lv_nmos w=260u l=0.5u ng=52
 * across the coupling's 21 ohm of reactance stays small
 XRB1 XL RETL VSS rsil w=0.5u l=36.4u b=0
 XRB2 XR RETR VSS rsil w=0.5u l=36.4u b=0
-
-* wire loads
-* Bottom plates are loaded with 2% of the plate.
-XCpV1 VL VSS cparasitic c=75f
-XCpV2 VR VSS cparasitic c=75f
-XCpX3 VR VSS cparasitic c=2f
-XCpX4 VL VSS cparasitic c=2f
-XCw1 TOP VSS cparasitic c=3f
-XCw2 D1 VSS cparasitic c=4f
-XCw3 D2 VSS cparasitic c=4f
-XCw4 VL VSS cparasitic c=5f
-XCw5 VR VSS cparasitic c=5f
-XCw6 G3 VSS cparasitic c=2f
-XCw7 G4 VSS cparasitic c=2f
-XCw8 VS VSS cparasitic c=2f
-XCw9 XL VSS cparasitic c=4f
-XCw10 XR VSS cparasitic c=4f
-XCw11 VCTL VSS cparasitic c=4f
-XCw12 NB VSS cparasitic c=2f
-XCw13 ENB VSS cparasitic c=2f
-XCw14 EN VSS cparasitic c=2f
-XCw15 SL VSS cparasitic c=1f
-XCw16 SR VSS cparasitic c=1f
 .ends mvib
