@@ -113,43 +113,44 @@ for row, y in enumerate(ROWS):
     track[("SL", row)] = y + 2.5
     track[("SR", row)] = y + 4.2
 
-# G3 shares one bar between the rows, G4 has one bar outside each row
-G3_BAR = (ROWS[0] + FINGER + 0.40, ROWS[1] - 0.40)
-G4_BARS = [(ROWS[0] - 0.70, ROWS[0] - 0.40), (ROWS[1] + FINGER + 0.40, ROWS[1] + FINGER + 0.70)]
-rect("GatPoly", fingers[1], G3_BAR[0], fingers[16] + ARRAY_L, G3_BAR[1])
-g3_y = round((G3_BAR[0] + G3_BAR[1]) / 2, 3)
-g4_y = [round((low + high) / 2, 3) for low, high in G4_BARS]
+# M3 gates on a bar above each row, M4 gates on a bar below, so G3 and G4 are drawn alike
+bar_y = {}
 for row, y in enumerate(ROWS):
-    low, high = G4_BARS[row]
-    m4_fingers = [fingers[j] for k in range(8) if pair_device(row, k) == "M4" for j in (2 * k + 1, 2 * k + 2)]
-    rect("GatPoly", min(m4_fingers), low, max(m4_fingers) + ARRAY_L, high)
-    for k in range(8):
-        device = pair_device(row, k)
-        for j in (2 * k + 1, 2 * k + 2):
-            x = fingers[j]
-            if device == "M3":
-                if row == 0:
-                    rect("GatPoly", x, y + FINGER, x + ARRAY_L, G3_BAR[0] + 0.05)
-                else:
-                    rect("GatPoly", x, G3_BAR[1] - 0.05, x + ARRAY_L, y)
-            elif row == 0:
-                rect("GatPoly", x, high - 0.05, x + ARRAY_L, y)
+    bar_y[("G3", row)] = y + FINGER + 0.55
+    bar_y[("G4", row)] = y - 0.55
+    for device, net in (("M3", "G3"), ("M4", "G4")):
+        pairs = [k for k in range(8) if pair_device(row, k) == device]
+        own = [fingers[j] for k in pairs for j in (2 * k + 1, 2 * k + 2)]
+        bar = bar_y[(net, row)]
+        rect("GatPoly", min(own), bar - BAR / 2, max(own) + ARRAY_L, bar + BAR / 2)
+        for x in own:
+            if net == "G3":
+                rect("GatPoly", x, y + FINGER, x + ARRAY_L, bar)
             else:
-                rect("GatPoly", x, y + FINGER, x + ARRAY_L, low + 0.05)
-        xc = columns[2 * k + 2]
-        via(xc, g3_y if device == "M3" else g4_y[row], "GatPoly", "Metal1", 2, 1)
-        via(xc, g3_y if device == "M3" else g4_y[row], "Metal1", "Metal2")
-        net = "SL" if device == "M3" else "SR"
-        via(xc, track[(net, row)], "Metal1", "Metal2")
+                rect("GatPoly", x, bar, x + ARRAY_L, y)
+        contacts = [columns[2 * k + 2] for k in pairs]
+        for x in contacts:
+            via(x, bar, "GatPoly", "Metal1", 2, 1)
+        hwire("Metal1", min(contacts) - 0.3, max(contacts) + 0.3, bar, 0.16)
+
+        # leave the bar at its outer end on Metal2, past the dummy, to the riser
+        end_x = max(contacts) if net == "G3" else min(contacts)
+        via(end_x, bar, "Metal1", "Metal2")
+        riser = 8.7 if net == "G3" else -8.7
+        hwire("Metal2", end_x, riser + (0.2 if net == "G3" else -0.2), bar, 0.4)
+    for k in range(8):
+        net = "SL" if pair_device(row, k) == "M3" else "SR"
+        via(columns[2 * k + 2], track[(net, row)], "Metal1", "Metal2")
     for k in [0, 18] + list(range(1, 18, 2)):
         via(columns[k], track[("VS", row)], "Metal1", "Metal2")
     for net in ("VS", "SL", "SR"):
         hwire("Metal2", columns[0] - 0.15, columns[-1] + 0.15, track[(net, row)], 0.4)
 
-    # dummies: gate, source and drain on VS, contacts away from the G3 bar
+    # dummies: gate, source and drain on VS, each contact on the side away from the bars
     for j, k in ((0, 0), (ARRAY_NG - 1, ARRAY_NG)):
         x = fingers[j]
-        if row == 0:
+        below = (row == 0) == (j == 0)
+        if below:
             cx, cy = dummy_contact(x, y - 0.18, up=False)
             strip_end = y
         else:
@@ -159,14 +160,8 @@ for row, y in enumerate(ROWS):
         outer = columns[k] - 0.08 if k == 0 else columns[k] + 0.08
         hwire("Metal1", cx, outer, cy, 0.26)
         rect("Metal1", columns[k] - 0.08, cy - 0.13, columns[k] + 0.08, strip_end)
-
-# gate strips over the bars
-hwire("Metal1", columns[2] - 0.3, columns[16] + 0.3, g3_y, 0.16)
-hwire("Metal2", columns[2] - 0.3, 8.9, g3_y, 0.4)
-for row in range(2):
-    m4_columns = [columns[2 * k + 2] for k in range(8) if pair_device(row, k) == "M4"]
-    hwire("Metal1", min(m4_columns) - 0.3, max(m4_columns) + 0.3, g4_y[row], 0.16)
-    hwire("Metal2", -8.9, max(m4_columns) + 0.3, g4_y[row], 0.4)
+g3_y = bar_y[("G3", 0)]
+g4_y = [bar_y[("G4", 0)]]
 
 print("placing the switches and the upper pair")
 
@@ -327,9 +322,9 @@ for s, name in ((-1, "G4"), (1, "G3")):
     bottom = g4_y[0] if name == "G4" else g3_y
     vwire("Metal3", s * 8.7, bottom - 0.2, GATE_RES_Y, 0.4)
     label("Metal3", name, s * 8.7, 40.0)
-for y in g4_y:
-    via(-8.7, y, "Metal2", "Metal3")
-via(8.7, g3_y, "Metal2", "Metal3")
+for row in range(2):
+    via(-8.7, bar_y[("G4", row)], "Metal2", "Metal3")
+    via(8.7, bar_y[("G3", row)], "Metal2", "Metal3")
 
 # cross capacitors: G4 to VL on the left, G3 to VR on the right, bottom plates on VL/VR
 CROSS = 8.2
