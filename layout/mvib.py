@@ -205,10 +205,10 @@ unit = pcell("nmos", w="10u", l="0.13u", ng="2")
 unit_x0 = [-3.66, -1.66, 0.34, 2.34]
 for x0 in unit_x0:
     place(unit, x0, UNIT_Y)
-VL_Y = UNIT_Y + 0.6
-VR_Y = UNIT_Y + 1.4
-D1_Y = UNIT_Y + 3.4
-D2_Y = UNIT_Y + 4.2
+VL_Y = UNIT_Y + 0.5
+VR_Y = UNIT_Y + 1.6
+D1_Y = UNIT_Y + 3.1
+D2_Y = UNIT_Y + 4.4
 gate_y = UNIT_Y + FINGER + 0.18 + BAR / 2
 for u, x0 in enumerate(unit_x0):
     cols = mos_columns(x0, UNIT_L, 2)
