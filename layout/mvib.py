@@ -68,7 +68,7 @@ FINGER = 5.0
 BAR = 0.3
 
 
-# gate bar on the finger ends, all fingers of one gate
+# join every finger of one gate with a bar over their ends
 def end_bar(x0, y0, length, fingers, top_side=True):
     left = mos_fingers(x0, length, fingers)[0]
     right = mos_fingers(x0, length, fingers)[-1] + length
@@ -79,7 +79,7 @@ def end_bar(x0, y0, length, fingers, top_side=True):
     return y0 - 0.18 - BAR / 2
 
 
-# dummy finger tied to VSS through its own contact
+# widen a dummy finger's end into a contact pad
 def dummy_contact(x, y_end, up, length=0.5):
     if up:
         rect("GatPoly", x, y_end - 0.05, x + length, y_end + 0.4)
@@ -90,7 +90,7 @@ def dummy_contact(x, y_end, up, length=0.5):
 
 print("placing the lower pair")
 
-# lower pair M3/M4: two rows of 16 fingers each in pairs, checkerboard, one dummy at each end
+# place the lower pair: two rows of eight finger pairs in a checkerboard, a dummy at each end
 ARRAY_X0 = -8.07
 ARRAY_L = 0.5
 ARRAY_NG = 18
@@ -106,14 +106,14 @@ def pair_device(row, k):
     return "M3" if (k + row) % 2 == 0 else "M4"
 
 
-# tracks inside each row
+# assign the tracks inside each row
 track = {}
 for row, y in enumerate(ROWS):
     track[("VS", row)] = y + 0.8
     track[("SL", row)] = y + 2.5
     track[("SR", row)] = y + 4.2
 
-# M3 gates on a bar above each row, M4 gates on a bar below, so G3 and G4 are drawn alike
+# gate M3 from a bar above each row and M4 from a bar below, so G3 and G4 are drawn alike
 bar_y = {}
 for row, y in enumerate(ROWS):
     bar_y[("G3", row)] = y + FINGER + 0.55
@@ -146,7 +146,7 @@ for row, y in enumerate(ROWS):
     for net in ("VS", "SL", "SR"):
         hwire("Metal2", columns[0] - 0.15, columns[-1] + 0.15, track[(net, row)], 0.4)
 
-    # dummies: gate, source and drain on VS, each contact on the side away from the bars
+    # tie each dummy's gate to VS, which its source and drain already are, away from the bars
     for j, k in ((0, 0), (ARRAY_NG - 1, ARRAY_NG)):
         x = fingers[j]
         below = (row == 0) == (j == 0)
@@ -165,7 +165,7 @@ g4_y = [bar_y[("G4", 0)]]
 
 print("placing the switches and the upper pair")
 
-# drain switches MT3/MT4 on one EN bar
+# place the drain switches MT3/MT4 on one EN bar
 MT_Y = 32.2
 MT_L = 0.13
 mt = pcell("nmos", w="30u", l="0.13u", ng="6")
@@ -192,13 +192,13 @@ for side in ("L", "R"):
 for s, net in ((-1, "SL"), (1, "SR")):
     hwire("Metal2", s * 1.0, s * 5.2, MT_DRAIN, 0.4)
 
-    # switch sources down to the lower pair's drains
+    # drop the switch sources to the lower pair's drains
     vwire("Metal3", s * 2.1, track[(net, 0)] - 0.2, MT_SOURCE + 0.2, 0.4)
     for row in range(2):
         via(s * 2.1, track[(net, row)], "Metal2", "Metal3")
     via(s * 2.1, MT_SOURCE, "Metal2", "Metal3")
 
-# upper pair M1/M2: four units of two fingers, M1 M2 M1 M2, dummies at both ends
+# place the upper pair as four units of two fingers, M1 M2 M1 M2
 UNIT_Y = 38.8
 UNIT_L = 0.13
 unit = pcell("nmos", w="10u", l="0.13u", ng="2")
@@ -232,6 +232,7 @@ hwire("Metal2", -3.15, 6.7, D2_Y, 0.4)
 label("Metal2", "D1", -5.0, D1_Y)
 label("Metal2", "D2", 5.0, D2_Y)
 
+# tie a dummy at each end of the upper pair to VSS
 dummy = pcell("nmos", w="5u", l="0.13u", ng="1")
 for s in (-1, 1):
     x0 = s * 5.0 - 0.405
@@ -246,7 +247,7 @@ for s in (-1, 1):
 
 print("placing the ties")
 
-# substrate ring around the NMOS block, and a strap between the pair and the switches
+# ring the NMOS block with substrate ties, with one more strap between the pair and the switches
 TAP = 0.6
 ring = {
     "bottom": (-9.8, 14.6, 9.8, 14.6 + TAP),
@@ -268,7 +269,7 @@ label("Metal1", "VSS", 0, 45.5)
 
 print("placing the header and the loads")
 
-# header with its NWell ties
+# place the header with its NWell ties
 HEAD_Y = 104.0
 header = pcell("pmos", w="120u", l="0.13u", ng="24")
 place(header, -6.27, HEAD_Y)
@@ -278,9 +279,9 @@ VDD_Y = HEAD_Y + 4.1
 for k, x in enumerate(head_columns):
     via(x, VDD_Y if k % 2 == 0 else TOP_Y, "Metal1", "Metal2")
 enb_y = end_bar(-6.27, HEAD_Y, 0.13, 24)
-for x in (-4.47, -1.41, 1.65, 4.71):
-    via(x - 0.12, enb_y, "GatPoly", "Metal1", 2, 1)
-    via(x - 0.12, enb_y, "Metal1", "Metal2")
+for x in (-4.59, -1.53, 1.53, 4.59):
+    via(x, enb_y, "GatPoly", "Metal1", 2, 1)
+    via(x, enb_y, "Metal1", "Metal2")
 hwire("Metal1", -4.9, 4.9, enb_y, 0.16)
 hwire("Metal2", -4.9, 4.9, enb_y, 0.4)
 label("Metal2", "ENB", 0, enb_y)
@@ -293,7 +294,7 @@ for x0 in (-8.0, 7.0):
     via(x0 + 0.5, VDD_Y, "Metal1", "Metal2")
 rect("NWell", -8.24, HEAD_Y - 0.31, 8.24, HEAD_Y + FINGER + 0.31)
 
-# loads XRL1/XRL2 from TOP down to D1/D2
+# run the loads XRL1/XRL2 from TOP down to D1/D2
 LOAD_Y = 47.5
 load = pcell("rsil", w="1.5u", l="54.8u")
 for s in (-1, 1):
@@ -305,7 +306,7 @@ for s in (-1, 1):
 
 print("placing the gate bias and the cross capacitors")
 
-# gate bias XRG3/XRG4: five segments each, G3/G4 below, NB joined on top
+# fold the gate bias XRG3/XRG4 into five segments, G3/G4 below and NB joined on top
 GATE_RES_Y = 50.0
 SEGMENT = 36.16
 gate_res = pcell("rsil", w="0.5u", l=f"{SEGMENT}u", NumberOfSegments="5",
@@ -326,7 +327,7 @@ for row in range(2):
     via(-8.7, bar_y[("G4", row)], "Metal2", "Metal3")
     via(8.7, bar_y[("G3", row)], "Metal2", "Metal3")
 
-# cross capacitors: G4 to VL on the left, G3 to VR on the right, bottom plates on VL/VR
+# place the cross capacitors, G4 to VL on the left and G3 to VR on the right
 CROSS = 8.2
 CROSS_Y = 26.0
 cross = pcell("cmim", w=f"{CROSS}u", l=f"{CROSS}u")
@@ -339,7 +340,7 @@ for s in (-1, 1):
 
 print("placing the varactors and their couplings")
 
-# coupling capacitors, top plates on VL/VR, bottom plates on XL/XR
+# place the coupling capacitors with their top plates on VL/VR
 COUPLE = 50.0
 COUPLE_Y = 13.0
 couple = pcell("cmim", w=f"{COUPLE}u", l=f"{COUPLE}u")
@@ -354,7 +355,7 @@ for s in (-1, 1):
     x_couple = -22.0 - COUPLE if s < 0 else 22.0
     place(couple, x_couple, COUPLE_Y)
 
-    # timing node from the rows to the plates
+    # carry the timing node from the rows to both plates
     x_stack = s * 5.0
     y_stack = 37.9
     vwire("Metal3", x_stack, MT_DRAIN - 0.2, (VL_Y if s < 0 else VR_Y) + 0.2, 0.4)
@@ -368,7 +369,7 @@ for s in (-1, 1):
     hwire("Metal5", x_stack, cross_inner + s * 0.3, y_stack, 0.6)
     vwire("Metal5", cross_inner + s * 0.3, CROSS_Y + CROSS, y_stack + 0.3, 0.6)
 
-    # varactor below its coupling capacitor
+    # place the varactor below its coupling capacitor
     x_var = -47.0 - var_width / 2 if s < 0 else 47.0 - var_width / 2
     place(var, x_var, VAR_Y)
     var_columns = mos_columns(x_var, 0.5, 52)
@@ -387,7 +388,7 @@ for s in (-1, 1):
         via(x, inner_y, "Metal2", "Metal5", 2, 2)
         vwire("Metal5", x, inner_y - 0.3, COUPLE_Y - 0.3, 1.0)
 
-    # return resistor beside the capacitor
+    # place the return resistor beside the capacitor
     place(return_res, x_ret, VAR_Y + 2.0)
     via(x_ret + 0.25, VAR_Y + 1.8, "Metal1", "Metal2")
     vwire("Metal2", x_ret + 0.25, VAR_Y + 1.6, inner_y, 0.4)
@@ -395,7 +396,7 @@ for s in (-1, 1):
     hwire("Metal1", x_ret + 0.02, x_ret + 0.48, ret_y, 0.26)
     label("Metal1", ret, x_ret + 0.25, ret_y)
 
-    # substrate ties on both sides of the varactor
+    # tie the substrate on both sides of the varactor
     for y_tap in (VAR_Y - 1.6, VAR_Y + FINGER + 0.6):
         tap = pcell("ptap1", w=f"{var_width:.2f}u", l="0.6u")
         place(tap, x_var, y_tap)
@@ -404,7 +405,7 @@ for s in (-1, 1):
     for y_tap in (VAR_Y - 1.3, VAR_Y + FINGER + 0.9):
         hwire("Metal1", x_tie - 0.2 * s, x_tie + 0.8 * -s, y_tap, 0.4)
 
-# shared VCTL and VSS straps along the bottom
+# run the shared VCTL and VSS straps along the bottom
 hwire("Metal2", -70.0, 70.0, VAR_Y - 0.33, 0.4)
 label("Metal2", "VCTL", 0, VAR_Y - 0.33)
 hwire("Metal1", -71.0, 71.0, VSS_Y, 0.6)
@@ -413,7 +414,7 @@ for s in (-1, 1):
 
 print("placing the source resistor")
 
-# shared source resistor XRS below the array
+# place the shared source resistor XRS below the array
 source_res = pcell("rsil", w="4u", l="12u")
 place(source_res, -2.0, 0.0)
 via(0, 12.2, "Metal1", "Metal3", 4, 1)
@@ -425,7 +426,7 @@ for row in range(2):
 layout.write(GDS)
 print(f"wrote {GDS}")
 
-# picture of the cell, when klayout is given -rd png=PATH
+# draw a picture of the cell when klayout is given -rd png=PATH
 picture = globals().get("png")
 if picture:
     view = pya.LayoutView()
