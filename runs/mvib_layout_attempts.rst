@@ -76,12 +76,14 @@ cost the most (0.34%).
 
 The whole circuit was run on the extracted core through a local configuration that adds
 ``[[cell]] name = "mvib"`` with the layout to a copy of ``signoff/chirp.toml``. On layout
-``19ddc62``, ``tune`` at tt gave 4.954 GHz at VTUNE = 0 V, 4.015 GHz at VDD/2 and 3.245 GHz at VDD
-(ratio 1.527), against 5.508, 4.207 and 3.284 GHz on the schematic. The corrected copy gave
-5.373, 4.181 and 3.311 GHz. On layout ``e92eda7``, ``spur`` at ss_cold ran, but
+``fb0520f``, ``tune`` at tt gave 4.966 GHz at VTUNE = 0 V, 4.027 GHz at VDD/2 and 3.255 GHz at VDD
+(ratio 1.526), against 5.508, 4.207 and 3.284 GHz on the schematic. Every locked row of
+``tune`` in ``signoff/chirp.limits.toml`` holds there, and the project's ``band_high_schematic`` (5.2 GHz) is
+missed. On layout ``19ddc62`` the same run gave 4.954 GHz at the top, and its corrected copy 5.373,
+4.181 and 3.311 GHz. On layout ``e92eda7``, ``spur`` at ss_cold ran, but
 ``chirp.spectrum`` refused its records because 19 samples at the EN edge print the same time.
 With those samples dropped from a copy, the start-up at VTUNE = 0 V read 3.8 ns.
 
-Decision: the layout is kept as the first cut. The band rows hold on the extraction with 0.45 GHz
+Decision: the layout is kept as the first cut. The band rows hold on the extraction with 0.47 GHz
 over 4.5 GHz at OUT, and most of the 9.4% loss at the top of the core's band is the junction
 count, not wiring.
