@@ -31,14 +31,6 @@ sweep:
 		signoff sim $(LONG) spur_sweep --corner $$corner --samples 0 || exit 1; \
 	done
 
-# drawn cells, each KLayout run with its own temporary folder
-PDK_ROOT ?= /opt/pdk
-KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-layout:
-	mkdir -p build/klayout-quad
-	TMPDIR=$(CURDIR)/build/klayout-quad $(KLAYOUT) -r layout/quad.py
-	python3 layout/rules.py build/quad.gds
-
 # long mismatch sweep of the spur bench, outside CI
 mismatch:
 	signoff sim $(CONFIG) spur --corner ss_cold --samples $(SAMPLES)
@@ -48,6 +40,32 @@ crossings:
 	for corner in $(CROSSINGS); do \
 		signoff sim $(LONG) $(BLOCK_BENCHES) --corner $$corner --samples 0 || true; \
 	done
+
+# drawn cells, one KLayout run each with its own temporary folder
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/mvib.gds build/quad.gds
+	python3 layout/rules.py build/mvib.gds
+	python3 layout/rules.py build/quad.gds
+
+build/mvib.gds: layout/mvib.py
+	mkdir -p build/tmp/mvib
+	TMPDIR=$(CURDIR)/build/tmp/mvib klayout -zz -r layout/mvib.py
+
+build/quad.gds: layout/quad.py
+	mkdir -p build/tmp/quad
+	TMPDIR=$(CURDIR)/build/tmp/quad klayout -zz -r layout/quad.py
+
+# pictures for the documents, drawn again with each cell
+doc/mvib_layout.png: layout/mvib.py
+	mkdir -p build/tmp/mvib
+	TMPDIR=$(CURDIR)/build/tmp/mvib klayout -zz -rd png=$@ -r layout/mvib.py
+
+doc/quad_layout.png: layout/quad.py
+	mkdir -p build/tmp/quad
+	TMPDIR=$(CURDIR)/build/tmp/quad klayout -zz -rd png=$@ -r layout/quad.py
 
 clean:
 	rm -rf build

@@ -2,18 +2,18 @@
 .subckt chirp_vco VDD VSS EN IBIAS VTUNE OUT
 
 * bias master, never switched so the IBIAS pin always sits at one VGS
-XMB IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
 * 4u/0.5u: 50 uA near VGS-VT = 0.1 V at tt, the unit of every mirror leg
+XMB IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
+* 1u x 2u rsil: isolates the pin's 150 fF bench wiring from NB
 XRB IBIAS NB VSS rsil w=1u l=2u b=0
-* 2u/1u rsil: isolates the pin's 150 fF bench wiring from NB
-XCB NB VSS cap_cmim w=40u l=40u
 * 2.4 pF: holds NB through the legs' drain steps at enable
+XCB NB VSS cap_cmim w=40u l=40u
 XCBp NB VSS cparasitic c=5f
 
 * enable inverter
+* 4u and 2u at 0.13u: drive the header gate in under 100 ps
 XMIP ENB EN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 XMIN ENB EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-* 4u/2u: drives the header gate in under 100 ps
 
 * blocks
 Xtune VDD VSS ENB VTUNE VCTL vbias
