@@ -138,3 +138,60 @@ its mean and its value before EN to rows. A step in place of the ramp cut the ti
 minimum at the edge, and the records then held repeated time points at the 11 digits that
 ``wrdata`` writes by default. The spectrum reader refuses such records, and the spur bench now
 writes 16 digits.
+
+Extracted core stops at the enable edge
+---------------------------------------
+
+The first run of ``mvib_cell`` on the extracted core stopped at 1 ns with "Timestep too small"
+on the branch of the EN source. The bench drove EN from an ideal pulse source, and the
+extraction adds wiring capacitance from EN to VL, VR, SL and SR, which the source then charges
+in zero time at the edge. The schematic, with its EN load to ground alone, ran. EN is now driven
+through 50 ohm, as in ``benches/harness.inc``.
+
+Varactor junctions counted twice in the extraction
+--------------------------------------------------
+
+The extracted core runs 9.4% below the schematic with its wire loads at the top of the band
+(``mvib_cell`` at tt), and most of the loss is not wiring. Magic writes the diffusion area of a net once, on the first
+device that touches it, and writes ``as=0 ps=0`` for the other fingers of a device whose source
+and drain are the same net. The kit's ``sg13_lv_nmos`` computes default junction areas when
+``as`` is zero, so 50 of the 52 varactor fingers on each side get 1.7 um2 and 10.7 um of source
+junction on top of the total that Magic already gave. That adds about 85 um2 of junction to XL
+and to XR, against about 94 um2 drawn. A copy of the extracted netlist with these zeros set to
+1e-24 ran at 2.573 GHz instead of 2.382 GHz at VTUNE = 0 V. This is a fault of the extraction
+as signoff runs it, not of the layout, and the figures that signoff reports still carry it.
+
+Bottom plates of the coupling capacitors
+----------------------------------------
+
+A 50u x 50u plate carries about 24 fF from its Metal5 bottom plate to the substrate in Magic's
+extraction, which is far below the 75 fF that the schematic's wire load assumed on VL. The
+coupling capacitors were turned so their bottom plates sit on XL and XR. A load there is in
+series with the 3.8 pF coupling and costs 0.07% of the core frequency per femtofarad at the top
+of the band, against 0.09% on VL and VR.
+
+Metal3 area on the gate crossing
+--------------------------------
+
+The first drawn quad failed DRC with two M3.d errors (Metal3 area under 0.144 um2) at the ends of
+the GA and GB crossings, where a trunk only joins a Metal2 to Metal4 via stack and has no length.
+Each trunk in ``layout/quad.py`` is now drawn at least 0.6 um long.
+
+Wide-metal spacing that the kit's deck does not flag
+----------------------------------------------------
+
+The kit's KLayout deck, as signoff runs it, reports no M1.e or M2.e on two 1 um wide lines 0.2 um
+apart over a 5 um run, on Metal1 and on Metal2. It reports M2.b, and nothing for Metal1. The deck
+checks the metal against its own wide part with a shielded separation check, and the edges that
+the wide part shares with its line block every measurement. ``layout/rules.py`` measures these
+spaces with shielding off, and ``tests/test_rules.py`` holds it to known spaces. You must read
+``layout/rules.py`` and not the DRC report for the wide-metal rules.
+
+Quarter out of its common-centroid order
+----------------------------------------
+
+With the small device and the large device exchanged in one quarter only, DRC, LVS and
+``layout/rules.py`` still pass, but ``doubler_only.spur_db_200`` on the extracted quad fell from
+64.7 to 37.2 dB at ff_hot, under its 45 dB limit at all three corners. The DOUT and T2 tracks of
+that quarter then run over the large device's drains and sources. The order is held by the
+script, and the ``swapped_quarter`` fault keeps the spur row able to see such a slip.
