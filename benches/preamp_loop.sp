@@ -13,8 +13,9 @@ Ib VIB NB 50u
 Rib VIB NB 1Meg
 XMB NB NB 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 XCnb NB 0 cap_cmim w=20u l=20u
-* both stages enabled
+* both stages and the doubler enabled
 Venb ENB 0 0
+Ven EN 0 {vdd}
 
 * the doubler at rest drives DOUT, its followers as DC sources
 Vs1 S1 0 0.5
