@@ -4,11 +4,9 @@
 .subckt doubler_bias VDD VSS NB EN VG
 * VG is one quad VGS above the diode XMV3, which sets the tails' voltage, so the
 * tail current tracks the stack across corners. The stack is the only thing that
-* holds VG. S1 and S2 rise by 0.15 to 0.21 V when the core starts, 0.3 to 0.7 ns
-* after EN, and the couplings carry that step onto GA and GB. It then decays
-* through 150 ohm and the stack, 200 ohm at tt and 230 ohm at ss_cold.
-* 140u/0.25u: one pair's width, near the quad's density at 670 uA
-XMV1 VG VG YV VSS sg13_lv_nmos w=140u l=0.25u ng=28
+* holds VG.
+* 225u/0.5u: one pair's width at the quad's density
+XMV1 VG VG YV VSS sg13_lv_nmos w=225u l=0.5u ng=45
 * 180u/0.13u: 35 ohm at ss_cold, where EN is only 1.08 V. At 60u it was 100 ohm.
 XMV2 YV EN ZV VSS sg13_lv_nmos w=180u l=0.13u ng=36
 * 200u/0.5u: 0.36 V at 670 uA, gm 10 mS (tt)
@@ -35,18 +33,22 @@ XCw3 PU VSS cparasitic c=2f
 .subckt doubler VDD VSS NB EN S1 S2 DOUT
 
 * input coupling, bottom plates on the follower side
-* 15.5u x 15.5u: 0.36 pF against about 0.11 pF of quad gate. A larger coupling
-* needs more charge from the gate bias stack after EN and slows its settling.
-XCA GA S1 cap_cmim w=15.5u l=15.5u
-XCB GB S2 cap_cmim w=15.5u l=15.5u
-XCAp S1 VSS cparasitic c=43f
-XCBp S2 VSS cparasitic c=43f
+* 3 pF against 0.53 pF of quad input keeps 0.86 of the followers' swing at 2.5 GHz.
+* S1 and S2 rise from VSS by 0.23 to 0.56 V when the core starts, and the step that
+* the couplings carry onto GA and GB decays through the bias resistors and the stack
+* in about 3.5 ns (ss_cold). The 2f0 amplitude is past 90% well before that.
+XCA GA S1 cap_cmim w=44.7u l=44.7u
+XCB GB S2 cap_cmim w=44.7u l=44.7u
+* bottom plates at 2% of the plate, and the wiring
+XCAp S1 VSS cparasitic c=65f
+XCBp S2 VSS cparasitic c=65f
 
 * gate bias resistors
-* 300 ohm: the common-mode error left on the couplings at enable decays through
-* 150 ohm and the stack, and 0.84 of the coupled signal is kept at 1.7 GHz
-XRA GA VG VSS rsil w=1u l=42u b=0
-XRB GB VG VSS rsil w=1u l=42u b=0
+* 600 ohm: their real part loads the followers and, through the followers' gates, the
+* core. At 300 ohm the core's swing at the top of the band was 250 mV (ss_cold), at
+* 600 ohm 263 mV. Larger values slow the settling at enable further.
+XRA GA VG VSS rsil w=1u l=84u b=0
+XRB GB VG VSS rsil w=1u l=84u b=0
 
 * gate bias stack
 Xbias VDD VSS NB EN VG doubler_bias

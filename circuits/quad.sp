@@ -2,15 +2,15 @@
 .subckt quad VDD VSS GA GB NT DOUT
 
 * pair 1 on tail T1
-* 120u/0.25u, K = 6: 0.11 pF of gate on each side while the output still
-* swings (K-1)/(K+1) of the tail
-XM1 VDD GA T1 VSS sg13_lv_nmos w=120u l=0.25u ng=24
-* 20u/0.25u: 5 um2, sigma(dK/K) about 1.1 % with the 2 nm length spread
-XM2 DOUT GB T1 VSS sg13_lv_nmos w=20u l=0.25u ng=4
+* 180u/0.5u, K = 4: near the peak of the tanh law's conversion gain
+XM1 VDD GA T1 VSS sg13_lv_nmos w=180u l=0.5u ng=32
+* 45u/0.5u: offset sigma 0.70 mV at ss_cold for 0.53 pF of input on each side.
+* Both devices have 5.6 um fingers, and short lengths match worse than their area predicts.
+XM2 DOUT GB T1 VSS sg13_lv_nmos w=45u l=0.5u ng=8
 
 * pair 2 on tail T2
-XM3 VDD GB T2 VSS sg13_lv_nmos w=120u l=0.25u ng=24
-XM4 DOUT GA T2 VSS sg13_lv_nmos w=20u l=0.25u ng=4
+XM3 VDD GB T2 VSS sg13_lv_nmos w=180u l=0.5u ng=32
+XM4 DOUT GA T2 VSS sg13_lv_nmos w=45u l=0.5u ng=8
 
 * tails
 * NT is the enable, so the tails are switches and the rsil sets the current. The
