@@ -6,9 +6,9 @@
 
 * Input coupling
 .subckt outbuf_input DOUT G VSS
-* 9u x 9u, about 130 fF: with the gate's feedback resistance it is the high-pass that keeps the
-* gain at f0 below the gain at 2f0 at every corner
-XCi G DOUT cap_cmim w=9u l=9u
+* 11u x 11u, about 0.19 pF: into the gate's low feedback resistance it is a high-pass that
+* makes up part of DOUT's tilt towards f0
+XCi G DOUT cap_cmim w=11u l=11u
 * bottom plate on G, so DOUT, the doubler's high-impedance node, carries the least capacitance
 XCip G VSS cparasitic c=15f
 XCwd DOUT VSS cparasitic c=3f
@@ -31,9 +31,9 @@ XCc VC VSS cap_cmim w=10u l=10u
 
 * 48u/0.13u: 1.94 mA (tt), 1.41 mA (ss_cold)
 XM1 N1 G S1 VSS sg13_lv_nmos w=48u l=0.13u ng=16
-* 34 ohm with 2.6 pF: halves the gain below 1.8 GHz, a zero that lifts 2f0 over f0
+* 34 ohm with 3.9 pF: halves the gain below 1.2 GHz, and sets O1's DC with M1's VGS
 XRs S1 VSS VSS rsil w=2u l=9.85u b=0
-XCs S1 VSS cap_cmim w=41u l=41u
+XCs S1 VSS cap_cmim w=50u l=50u
 * 66u/0.13u cascode: N1 at 0.33 V keeps M1 saturated
 XM2 O1 VC N1 VSS sg13_lv_nmos w=66u l=0.13u ng=22
 * 210 ohm: sets M1's current from VDD - VGS, and with about 120 fF on O1 a pole near 6 GHz
@@ -50,8 +50,9 @@ XCwv EV VSS cparasitic c=1f
 
 * Shunt feedback, also the gate bias
 .subckt outbuf_feedback O1 G VSS
-* 0.98 kohm: sets G's DC, and its low gate resistance makes the input coupling a high-pass
-XRf O1 G VSS rsil w=0.5u l=70u b=0
+* 490 ohm: sets G's DC. The low gate resistance makes the input coupling a high-pass, and
+* it trades 2f0 gain for a flat chain: at 0.98 kohm f0 had 3 dB more current gain than 2f0.
+XRf O1 G VSS rsil w=0.5u l=35u b=0
 .ends outbuf_feedback
 
 * Open-drain cascode, gate on O1
