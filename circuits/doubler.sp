@@ -54,9 +54,9 @@ XRB GB VG VSS rsil w=1u l=84u b=0
 Xbias VDD VSS NB EN VG doubler_bias
 
 * load
-* 280 ohm: DOUT's capacitance meets this load near 3.5 GHz, so DOUT's own tilt towards f0
-* is 2.5 dB at the top of the band instead of 3.5 dB with 966 ohm
-XRL VDD DOUT VSS rsil w=1u l=40u b=0
+* 225 ohm: DOUT's capacitance meets this load near 4.5 GHz, so DOUT's own tilt towards f0
+* is about 2 dB at the top of the band instead of 3.5 dB with 966 ohm
+XRL VDD DOUT VSS rsil w=1u l=32u b=0
 
 * tails are switched by EN itself
 Xquad VDD VSS GA GB EN DOUT quad
