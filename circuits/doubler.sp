@@ -5,20 +5,21 @@
 * VG is one quad VGS above the diode XMV3, which sets the tails' voltage, so the
 * tail current tracks the stack across corners. The stack is the only thing that
 * holds VG.
-* 225u/0.5u: one pair's width at the quad's density
-XMV1 VG VG YV VSS sg13_lv_nmos w=225u l=0.5u ng=45
-* 180u/0.13u: 35 ohm at ss_cold, where EN is only 1.08 V. At 60u it was 100 ohm.
-XMV2 YV EN ZV VSS sg13_lv_nmos w=180u l=0.13u ng=36
-* 200u/0.5u: 0.36 V at 670 uA, gm 10 mS (tt)
-XMV3 ZV ZV VSS VSS sg13_lv_nmos w=200u l=0.5u ng=40
+* 112u/0.5u: half a pair's width, at the quad's density with half the stack current
+XMV1 VG VG YV VSS sg13_lv_nmos w=112u l=0.5u ng=22
+* 90u/0.13u: scaled with the stack current, since EN is only 1.08 V at ss_cold
+XMV2 YV EN ZV VSS sg13_lv_nmos w=90u l=0.13u ng=18
+* 100u/0.5u: 0.36 V at 335 uA (tt)
+XMV3 ZV ZV VSS VSS sg13_lv_nmos w=100u l=0.5u ng=20
 
 * stack current
 * PU is biased at 1 uA whatever EN does, so it never settles. With the stack
 * switched off, XMU pulls VG to VDD at no current, and at enable the stack only
 * has to sink, which it does hard.
-* 150u/0.5u: 670 uA at tt, 460 uA at ss_cold with 0.16 V across it. At 100u
-* the stack ran at 310 uA at ss_cold and the gates took 2.9 ns to settle.
-XMU VG PU VDD VDD sg13_lv_pmos w=150u l=0.5u ng=30
+* 75u/0.5u: 335 uA at tt. The couplings' step at enable decays through the bias
+* resistors, so a stiffer stack does not settle the gates sooner, and the current
+* went to the quad's tails.
+XMU VG PU VDD VDD sg13_lv_pmos w=75u l=0.5u ng=15
 XMUD PU PU VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 XMUN PU NB VSS VSS sg13_lv_nmos w=0.16u l=1u
 * 16 pF: holds PU against XMU's drain step at enable

@@ -31,8 +31,8 @@ XCc VC VSS cap_cmim w=10u l=10u
 
 * 48u/0.13u: 1.94 mA (tt), 1.41 mA (ss_cold)
 XM1 N1 G S1 VSS sg13_lv_nmos w=48u l=0.13u ng=16
-* 34 ohm with 3.9 pF: halves the gain below 1.2 GHz, and sets O1's DC with M1's VGS
-XRs S1 VSS VSS rsil w=2u l=9.85u b=0
+* 15 ohm with 3.9 pF: sets O1's DC with M1's VGS, and so the output stage's current
+XRs S1 VSS VSS rsil w=2u l=4.35u b=0
 XCs S1 VSS cap_cmim w=50u l=50u
 * 66u/0.13u cascode: N1 at 0.33 V keeps M1 saturated
 XM2 O1 VC N1 VSS sg13_lv_nmos w=66u l=0.13u ng=22
@@ -50,17 +50,17 @@ XCwv EV VSS cparasitic c=1f
 
 * Shunt feedback, also the gate bias
 .subckt outbuf_feedback O1 G VSS
-* 490 ohm: sets G's DC. The low gate resistance makes the input coupling a high-pass, and
+* 420 ohm: sets G's DC. The low gate resistance makes the input coupling a high-pass, and
 * it trades 2f0 gain for a flat chain: at 0.98 kohm f0 had 3 dB more current gain than 2f0.
-XRf O1 G VSS rsil w=0.5u l=35u b=0
+XRf O1 G VSS rsil w=0.5u l=30u b=0
 .ends outbuf_feedback
 
 * Open-drain cascode, gate on O1
 .subckt outbuf_output VDD VSS ENB O1 OUT
-* 45u/0.13u: 3.6 mA (tt), 2.2 mA (ss_cold); narrow to keep O1's capacitance low
-XM3 N3 O1 VSS VSS sg13_lv_nmos w=45u l=0.13u ng=15
-* 45u/0.13u cascode: keeps M3 saturated at ss_cold, and its gate EC is the output's enable
-XM4 OUT EC N3 VSS sg13_lv_nmos w=45u l=0.13u ng=15
+* 57u/0.13u: sized to the power limit at tt; narrow to keep O1's capacitance low
+XM3 N3 O1 VSS VSS sg13_lv_nmos w=57u l=0.13u ng=19
+* 57u/0.13u cascode: keeps M3 saturated at ss_cold, and its gate EC is the output's enable
+XM4 OUT EC N3 VSS sg13_lv_nmos w=57u l=0.13u ng=19
 
 * cascode gate switch
 * 4u/0.13u: charges EC in about 0.5 ns

@@ -18,9 +18,9 @@ XM4 DOUT GA T2 VSS sg13_lv_nmos w=45u l=0.5u ng=8
 * 40u/0.13u: 33 ohm (tt), 90 ohm (ss_cold)
 XMT1 T1 NT R1 VSS sg13_lv_nmos w=40u l=0.13u ng=8
 XMT2 T2 NT R2 VSS sg13_lv_nmos w=40u l=0.13u ng=8
-* 2u/160u: 560 ohm, 0.58 mA per tail at rest (tt), 320 um2 for the tail match
-XRT1 R1 VSS VSS rsil w=2u l=160u b=0
-XRT2 R2 VSS VSS rsil w=2u l=160u b=0
+* 2u/140u: 490 ohm, 0.70 mA per tail at rest (ss_cold), 280 um2 for the tail match
+XRT1 R1 VSS VSS rsil w=2u l=140u b=0
+XRT2 R2 VSS VSS rsil w=2u l=140u b=0
 
 * wire loads
 XCw1 GA VSS cparasitic c=3f
