@@ -2,42 +2,39 @@
 
 * Gate bias stack of the quad
 .subckt doubler_bias VDD VSS NB EN VG
-* VG is one quad VGS above the diode XMV3, which sets the tails' voltage, so the
-* tail current tracks the stack across corners. The stack is the only thing that
-* holds VG.
-* 112u/0.5u: half a pair's width, at the quad's density with half the stack current
-XMV1 VG VG YV VSS sg13_lv_nmos w=112u l=0.5u ng=22
-* 90u/0.13u: scaled with the stack current, since EN is only 1.08 V at ss_cold
-XMV2 YV EN ZV VSS sg13_lv_nmos w=90u l=0.13u ng=18
-* 100u/0.5u: 0.36 V at 335 uA (tt)
-XMV3 ZV ZV VSS VSS sg13_lv_nmos w=100u l=0.5u ng=20
+* VG is one quad VGS above the diode XMV3, which sets the tails' voltage, so the tail
+* current tracks the stack across corners. VG carries no DC current, so a small stack
+* that runs whatever EN does holds it at its running level behind a large plate, and VG
+* needs no settling at enable. EN is not used by this cut; the port stays for the
+* cell's port list.
+* 1.12u/0.5u: 1/200 of the quad's pair at about its density
+XMV1 VG VG YV VSS sg13_lv_nmos w=1.12u l=0.5u
+* 0.9u/0.13u: a copy of the tails' switches, always on
+XMV2 YV VDD ZV VSS sg13_lv_nmos w=0.9u l=0.13u
+XMV3 ZV ZV VSS VSS sg13_lv_nmos w=1u l=0.5u
+* 40 pF: the quad's channels take their charge from VG when the tails switch on
+XCV VG VSS cap_cmim w=163u l=163u
 
 * stack current
-* PU is biased at 1 uA whatever EN does, so it never settles. With the stack
-* switched off, XMU pulls VG to VDD at no current, and at enable the stack only
-* has to sink, which it does hard.
-* 75u/0.5u: 335 uA at tt. The couplings' step at enable decays through the bias
-* resistors, so a stiffer stack does not settle the gates sooner, and the current
-* went to the quad's tails.
-XMU VG PU VDD VDD sg13_lv_pmos w=75u l=0.5u ng=15
+* 0.5u/0.5u: about 1.7 uA from PU, which is biased at 1 uA. Sized so that the tails
+* carry within 3% of their current from a full-size stack at every corner (quad_dc).
+XMU VG PU VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 XMUD PU PU VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 XMUN PU NB VSS VSS sg13_lv_nmos w=0.16u l=1u
-* 16 pF: holds PU against XMU's drain step at enable
-XCU PU VDD cap_cmim w=104u l=104u
 
 * wire loads
-XCw1 YV VSS cparasitic c=2f
-XCw2 ZV VSS cparasitic c=2f
-XCw3 PU VSS cparasitic c=2f
+XCw1 YV VSS cparasitic c=1f
+XCw2 ZV VSS cparasitic c=1f
+XCw3 PU VSS cparasitic c=1f
 .ends doubler_bias
 
 .subckt doubler VDD VSS NB EN S1 S2 DOUT
 
 * input coupling, bottom plates on the follower side
 * 3 pF against 0.53 pF of quad input keeps 0.86 of the followers' swing at 2.5 GHz.
-* S1 and S2 rise from VSS by 0.23 to 0.56 V when the core starts, and the step that
-* the couplings carry onto GA and GB decays through the bias resistors and the stack
-* in about 3.5 ns (ss_cold). The 2f0 amplitude is past 90% well before that.
+* Both plates are held at their running levels while EN is low (S1 and S2 by the
+* follower's replica, GA and GB through the bias resistors from VG), because any
+* step across them decays through the bias resistors with a time constant of 2 ns.
 XCA GA S1 cap_cmim w=44.7u l=44.7u
 XCB GB S2 cap_cmim w=44.7u l=44.7u
 * bottom plates at 2% of the plate, and the wiring
@@ -47,7 +44,7 @@ XCBp S2 VSS cparasitic c=65f
 * gate bias resistors
 * 600 ohm: their real part loads the followers and, through the followers' gates, the
 * core. At 300 ohm the core's swing at the top of the band was 250 mV (ss_cold), at
-* 600 ohm 263 mV. Larger values slow the settling at enable further.
+* 600 ohm 263 mV. Larger values slow the settling at enable.
 XRA GA VG VSS rsil w=1u l=84u b=0
 XRB GB VG VSS rsil w=1u l=84u b=0
 

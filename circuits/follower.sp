@@ -1,32 +1,55 @@
 * Source followers
 .subckt follower VDD VSS NB EN D1 D2 S1 S2
 
-* enable inverter
-XMIP ENF EN VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2
-XMIN ENF EN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
-
-* drain header shared by both followers
-* The followers' signal currents cancel in the shared drain, so its plate only carries
-* 2f0. With the enable at the top, the mirror legs need no series switch and keep
-* 40 mV more VDS beyond VDSAT at ss_cold. While disabled the legs pull S1 and S2 to
-* VSS with no current.
-* 240u/0.13u: 30 mV at 2.8 mA (ss_cold)
-XMH FD ENF VDD VDD sg13_lv_pmos w=240u l=0.13u ng=48
-XCD FD VSS cap_cmim w=20u l=20u
-
 * followers
-* 80u/0.13u: gain 0.67 into the couplings at 2.5 GHz (ss_cold). At 160u their input
+* 80u/0.13u: gain 0.64 into the couplings at 2.5 GHz (ss_cold). At 160u their input
 * load stopped the core at the top of the band at ss_cold.
-XMF1 FD D1 S1 VSS sg13_lv_nmos w=80u l=0.13u ng=20
-XMF2 FD D2 S2 VSS sg13_lv_nmos w=80u l=0.13u ng=20
+XMF1 VDD D1 S1 VSS sg13_lv_nmos w=80u l=0.13u ng=20
+XMF2 VDD D2 S2 VSS sg13_lv_nmos w=80u l=0.13u ng=20
+
+* enable switches
+* 60u/0.13u: 25 mV at 1.4 mA (ss_cold). A wider switch loads S1 and S2 more than it
+* gives back in headroom.
+XME1 S1 EL X1 VSS sg13_lv_nmos w=60u l=0.13u ng=12
+XME2 S2 EL X2 VSS sg13_lv_nmos w=60u l=0.13u ng=12
+
+* delayed enable of the legs
+* 2 kohm against the switches' gates: the legs start about as D1 and D2 rise, so S1 and
+* S2 dip less below their held level at enable
+XRE EN EL VSS rsil w=0.5u l=150u b=0
 
 * mirror legs
 * 96u/0.5u: 1.4 mA each from NB (ss_cold)
-XMS1 S1 NBF VSS VSS sg13_lv_nmos w=96u l=0.5u ng=16
-XMS2 S2 NBF VSS VSS sg13_lv_nmos w=96u l=0.5u ng=16
+XMS1 X1 NBF VSS VSS sg13_lv_nmos w=96u l=0.5u ng=16
+XMS2 X2 NBF VSS VSS sg13_lv_nmos w=96u l=0.5u ng=16
+
+* hold of the coupling plates
+* While EN is low, S1 and S2 are held at SR, a replica of their running level, so the
+* 3 pF couplings keep their charge and the quad's gates do not step at enable.
+XMIP ENF EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMIN ENF EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMH1 S1 ENF SR VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMH2 S2 ENF SR VSS sg13_lv_nmos w=2u l=0.13u ng=1
+
+* replica of the core's drain level at 1/200
+* Header, load, switch, lower device and source resistor are scaled from the core. The
+* upper device is at its minimum width and 0.35 um long, which puts the lower device as
+* deep in triode at ss_cold as the core's. SR then stays within +20 and -31 mV of the
+* running level of S1 across the corners.
+XMRH TR VSS VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XRRL TR DR VSS rsil w=0.5u l=3730u b=0
+XMR1 DR DR HR VSS sg13_lv_nmos w=0.15u l=0.35u
+XMRT HR VDD LR VSS sg13_lv_nmos w=0.15u l=0.13u
+XMR3 LR NB VR VSS sg13_lv_nmos w=0.63u l=0.5u
+XRRS VR VSS VSS rsil w=0.5u l=660u b=0
+
+* replica follower at 1/400
+XMRF VDD DR SR VSS sg13_lv_nmos w=0.3u l=0.13u
+XMRE SR VDD XR VSS sg13_lv_nmos w=0.15u l=0.13u
+XMRS XR NB VSS VSS sg13_lv_nmos w=0.24u l=0.5u
 
 * filtered bias
-* The legs release channel charge onto their gates when they leave triode at enable.
+* The legs release channel charge onto their gates when EN rises.
 * 20 kohm and 4 pF (80 ns) keep that kick off the shared NB.
 XRF NB NBF VSS rsil w=0.5u l=143u b=9
 XCb NBF VSS cap_cmim w=52u l=52u
@@ -37,9 +60,13 @@ XCw1 D1 VSS cparasitic c=3f
 XCw2 D2 VSS cparasitic c=3f
 XCw3 S1 VSS cparasitic c=5f
 XCw4 S2 VSS cparasitic c=5f
-XCw5 FD VSS cparasitic c=5f
-XCw6 ENF VSS cparasitic c=3f
+XCw5 X1 VSS cparasitic c=2f
+XCw6 X2 VSS cparasitic c=2f
 XCw7 NB VSS cparasitic c=5f
 XCw8 EN VSS cparasitic c=3f
 XCw9 NBF VSS cparasitic c=3f
+XCw10 ENF VSS cparasitic c=2f
+XCw11 EL VSS cparasitic c=3f
+XCw12 SR VSS cparasitic c=3f
+XCw13 DR VSS cparasitic c=2f
 .ends follower

@@ -57,10 +57,10 @@ XRf O1 G VSS rsil w=0.5u l=30u b=0
 
 * Open-drain cascode, gate on O1
 .subckt outbuf_output VDD VSS ENB O1 OUT
-* 57u/0.13u: sized to the power limit at tt; narrow to keep O1's capacitance low
-XM3 N3 O1 VSS VSS sg13_lv_nmos w=57u l=0.13u ng=19
-* 57u/0.13u cascode: keeps M3 saturated at ss_cold, and its gate EC is the output's enable
-XM4 OUT EC N3 VSS sg13_lv_nmos w=57u l=0.13u ng=19
+* 62u/0.13u: sized to the power limit at tt; narrow to keep O1's capacitance low
+XM3 N3 O1 VSS VSS sg13_lv_nmos w=62u l=0.13u ng=20
+* 62u/0.13u cascode: keeps M3 saturated at ss_cold, and its gate EC is the output's enable
+XM4 OUT EC N3 VSS sg13_lv_nmos w=62u l=0.13u ng=20
 
 * cascode gate switch
 * 4u/0.13u: charges EC in about 0.5 ns

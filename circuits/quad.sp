@@ -15,9 +15,9 @@ XM4 DOUT GA T2 VSS sg13_lv_nmos w=45u l=0.5u ng=8
 * tails
 * NT is the enable, so the tails are switches and the rsil sets the current. The
 * tail current then follows the gate bias with no mirror node to recharge.
-* 40u/0.13u: 33 ohm (tt), 90 ohm (ss_cold)
-XMT1 T1 NT R1 VSS sg13_lv_nmos w=40u l=0.13u ng=8
-XMT2 T2 NT R2 VSS sg13_lv_nmos w=40u l=0.13u ng=8
+* 80u/0.13u: half the resistance of a 40u switch, which halves its share of the tail mismatch
+XMT1 T1 NT R1 VSS sg13_lv_nmos w=80u l=0.13u ng=16
+XMT2 T2 NT R2 VSS sg13_lv_nmos w=80u l=0.13u ng=16
 * 2u/140u: 490 ohm, 0.70 mA per tail at rest (ss_cold), 280 um2 for the tail match
 XRT1 R1 VSS VSS rsil w=2u l=140u b=0
 XRT2 R2 VSS VSS rsil w=2u l=140u b=0

@@ -61,3 +61,15 @@ From the quad's output current, the chain gave f0 up to 3.0 dB more current gain
 225 ohm and the preamplifier's feedback 490 ohm with a 0.19 pF coupling, which meets
 ``chain_f0_gain`` at 2.9 to 4.9 dB less current gain at 5.2 GHz. The trade is recorded in
 ``runs/chain_attempts.rst``.
+
+Spectrum post stopped at the EN edge
+------------------------------------
+
+From commit 6f6f365 on, every ``spur`` run at every corner ends with ``time does not increase``
+in its post step, so the rows spur, spur_mc, startup, startup_mc, pout and power get no value.
+The seed current is gated by a step at the EN edge (``u(time-ten)`` in a behavioural source),
+ngspice resolves that step with time steps near 1e-20 s, and ``wrdata`` at 10 digits then writes
+repeated time stamps, which ``chirp.spectrum`` refuses. The figures in this branch's records were
+read by the same spectrum code from the same records with each repeated time stamp merged into
+one. Either a seed gate that ngspice sees as a breakpoint (a PWL source) or a reader that merges
+equal stamps would end it.
