@@ -2,31 +2,55 @@
 .subckt follower VDD VSS NB EN D1 D2 S1 S2
 
 * followers
-* 80u/0.13u: gain 0.75 and 55 fF of input load at 1.2 mA (tt)
+* 80u/0.13u: gain 0.64 into the couplings at 2.5 GHz (ss_cold). At 160u their input
+* load stopped the core at the top of the band at ss_cold.
 XMF1 VDD D1 S1 VSS sg13_lv_nmos w=80u l=0.13u ng=20
 XMF2 VDD D2 S2 VSS sg13_lv_nmos w=80u l=0.13u ng=20
 
 * enable switches
-* 40u/0.13u: 35 mV at 1.2 mA (tt), the rest of S1 stays across the mirror
-XME1 S1 EN X1 VSS sg13_lv_nmos w=40u l=0.13u ng=8
-XME2 S2 EN X2 VSS sg13_lv_nmos w=40u l=0.13u ng=8
+* 60u/0.13u: 25 mV at 1.4 mA (ss_cold). A wider switch loads S1 and S2 more than it
+* gives back in headroom.
+XME1 S1 EL X1 VSS sg13_lv_nmos w=60u l=0.13u ng=12
+XME2 S2 EL X2 VSS sg13_lv_nmos w=60u l=0.13u ng=12
+
+* delayed enable of the legs
+* 2 kohm against the switches' gates: the legs start about as D1 and D2 rise, so S1 and
+* S2 dip less below their held level at enable
+XRE EN EL VSS rsil w=0.5u l=150u b=0
 
 * mirror legs
-* 96u/0.5u: 1.2 mA from NB, enough to pull the coupled quad gates down at 2.25 GHz
+* 96u/0.5u: 1.4 mA each from NB (ss_cold)
 XMS1 X1 NBF VSS VSS sg13_lv_nmos w=96u l=0.5u ng=16
 XMS2 X2 NBF VSS VSS sg13_lv_nmos w=96u l=0.5u ng=16
 
-* keep-alive legs
-* 0.5 uA holds S1 and S2 one subthreshold VGS below D1 while EN is low. Their fall
-* at enable then stays within about 0.1 V of the fall of the doubler's VG from VDD,
-* so the coupling capacitors need little new charge.
-XMK1 S1 NB VSS VSS sg13_lv_nmos w=0.16u l=2u
-XMK2 S2 NB VSS VSS sg13_lv_nmos w=0.16u l=2u
+* hold of the coupling plates
+* While EN is low, S1 and S2 are held at SR, a replica of their running level, so the
+* 3 pF couplings keep their charge and the quad's gates do not step at enable.
+XMIP ENF EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMIN ENF EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMH1 S1 ENF SR VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMH2 S2 ENF SR VSS sg13_lv_nmos w=2u l=0.13u ng=1
+
+* replica of the core's drain level at 1/200
+* Header, load, switch, lower device and source resistor are scaled from the core. The
+* upper device is at its minimum width and 0.35 um long, which puts the lower device as
+* deep in triode at ss_cold as the core's. SR then stays within +20 and -31 mV of the
+* running level of S1 across the corners.
+XMRH TR VSS VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XRRL TR DR VSS rsil w=0.5u l=3730u b=0
+XMR1 DR DR HR VSS sg13_lv_nmos w=0.15u l=0.35u
+XMRT HR VDD LR VSS sg13_lv_nmos w=0.15u l=0.13u
+XMR3 LR NB VR VSS sg13_lv_nmos w=0.63u l=0.5u
+XRRS VR VSS VSS rsil w=0.5u l=660u b=0
+
+* replica follower at 1/400
+XMRF VDD DR SR VSS sg13_lv_nmos w=0.3u l=0.13u
+XMRE SR VDD XR VSS sg13_lv_nmos w=0.15u l=0.13u
+XMRS XR NB VSS VSS sg13_lv_nmos w=0.24u l=0.5u
 
 * filtered bias
-* The legs release about 50 fC of channel charge onto their gates when EN rises.
-* 20 kohm and 4 pF (80 ns) keep that kick off the shared NB, where it would move
-* the quad's gate bias for tens of ns.
+* The legs release channel charge onto their gates when EN rises.
+* 20 kohm and 4 pF (80 ns) keep that kick off the shared NB.
 XRF NB NBF VSS rsil w=0.5u l=143u b=9
 XCb NBF VSS cap_cmim w=52u l=52u
 XCbp NBF VSS cparasitic c=10f
@@ -41,4 +65,8 @@ XCw6 X2 VSS cparasitic c=2f
 XCw7 NB VSS cparasitic c=5f
 XCw8 EN VSS cparasitic c=3f
 XCw9 NBF VSS cparasitic c=3f
+XCw10 ENF VSS cparasitic c=2f
+XCw11 EL VSS cparasitic c=3f
+XCw12 SR VSS cparasitic c=3f
+XCw13 DR VSS cparasitic c=2f
 .ends follower
