@@ -2,15 +2,15 @@
 .subckt quad VDD VSS GA GB NT DOUT
 
 * pair 1 on tail T1
-* 180u/0.5u, K = 4: near the peak of the tanh law's conversion gain
-XM1 VDD GA T1 VSS sg13_lv_nmos w=180u l=0.5u ng=32
-* 45u/0.5u: offset sigma 0.70 mV at ss_cold for 0.53 pF of input on each side.
+* 179.2u/0.5u, K = 4: near the peak of the tanh law's conversion gain
+XM1 VDD GA T1 VSS sg13_lv_nmos w=179.2u l=0.5u ng=32
+* 44.8u/0.5u: offset sigma 0.70 mV at ss_cold for 0.53 pF of input on each side.
 * Both devices have 5.6 um fingers, and short lengths match worse than their area predicts.
-XM2 DOUT GB T1 VSS sg13_lv_nmos w=45u l=0.5u ng=8
+XM2 DOUT GB T1 VSS sg13_lv_nmos w=44.8u l=0.5u ng=8
 
 * pair 2 on tail T2
-XM3 VDD GB T2 VSS sg13_lv_nmos w=180u l=0.5u ng=32
-XM4 DOUT GA T2 VSS sg13_lv_nmos w=45u l=0.5u ng=8
+XM3 VDD GB T2 VSS sg13_lv_nmos w=179.2u l=0.5u ng=32
+XM4 DOUT GA T2 VSS sg13_lv_nmos w=44.8u l=0.5u ng=8
 
 * tails
 * NT is the enable, so the tails are switches and the rsil sets the current. The

@@ -4,21 +4,22 @@ import os
 import pya
 
 # device sizes of circuits/quad.sp
-BIG_W = 120.0
-BIG_L = 0.25
-BIG_NG = 24
-SMALL_W = 20.0
-SMALL_L = 0.25
-SMALL_NG = 4
-TAIL_W = 40.0
+BIG_W = 179.2
+BIG_L = 0.5
+BIG_NG = 32
+SMALL_W = 44.8
+SMALL_L = 0.5
+SMALL_NG = 8
+TAIL_W = 80.0
 TAIL_L = 0.13
-TAIL_NG = 8
+TAIL_NG = 16
 RES_W = 2.0
-RES_L = 160.0
+RES_L = 140.0
 RES_SEGMENTS = 8
 DUMMY_NG = 2
 
 # drawing rules of this cell, in um
+GRID = 0.005
 TIE = 0.6
 TIE_GAP = 0.5
 DEVICE_GAP = 0.6
@@ -66,6 +67,10 @@ def via(bottom, top_layer, columns=1, rows=1):
     return pcell("via_stack", b_layer=bottom, t_layer=top_layer, vn_columns=columns, vn_rows=rows)
 
 
+def snap(value):
+    return round(value / GRID) * GRID
+
+
 def boxes(cell, name):
     return sorted((shape.dbbox() for shape in cell.shapes(layer[name]).each()), key=lambda box: box.left)
 
@@ -79,11 +84,12 @@ class Frame:
                       (1, -1): pya.DTrans.M0, (-1, -1): pya.DTrans.R180}[(sx, sy)]
 
     def rect(self, name, x1, y1, x2, y2):
+        x1, y1, x2, y2 = snap(x1), snap(y1), snap(x2), snap(y2)
         box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
         top.shapes(layer[name]).insert(pya.DTrans(self.trans) * box)
 
     def place(self, cell, x, y):
-        trans = pya.DTrans(self.trans) * pya.DTrans(x, y)
+        trans = pya.DTrans(self.trans) * pya.DTrans(snap(x), snap(y))
         top.insert(pya.DCellInstArray(cell.cell_index(), trans))
 
 
@@ -114,7 +120,7 @@ def place_row(frame, x, y, cells):
     row = []
     for cell in cells:
         active = max(boxes(cell, "Activ"), key=lambda box: box.area())
-        device = Device(cell, x - active.left, y)
+        device = Device(cell, snap(x - active.left), snap(y))
         frame.place(cell, device.x, y)
         row.append(device)
         x = device.right + DEVICE_GAP
