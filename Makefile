@@ -6,7 +6,7 @@ SAMPLES ?= 200
 CROSSINGS := ss_cold ff_hot_low ss_bcs_cold ff_wcs_hot
 BLOCK_BENCHES := mvib_osc varactor_cv follower_gate doubler_only outbuf_gain preamp_loop
 
-.PHONY: all tt test layout extract sweep mismatch crossings clean
+.PHONY: all tt test layout sweep mismatch crossings clean
 
 all: tt
 
@@ -15,7 +15,7 @@ tt:
 	signoff sim $(CONFIG) tune spur pushing enable preamp_loop outbuf_gain --corner $(CORNER) --samples 0
 
 # the README's test command
-test: extract
+test: layout
 	python3 -m pytest -q tests
 	@echo "== signoff/pending"
 	@cat signoff/pending
@@ -49,13 +49,6 @@ export KLAYOUT_PATH
 layout: build/mvib.gds build/quad.gds
 	python3 layout/rules.py build/mvib.gds
 	python3 layout/rules.py build/quad.gds
-
-# extraction of the drawn cells for the whole-circuit benches, one device a transistor
-extract: layout
-	signoff extract $(CONFIG) mvib quad
-	mkdir -p build/merged
-	python3 layout/merge_fingers.py build/extracted/mvib.spice build/merged/mvib.spice
-	python3 layout/merge_fingers.py build/extracted/quad.spice build/merged/quad.spice
 
 build/mvib.gds: layout/mvib.py
 	mkdir -p build/tmp/mvib

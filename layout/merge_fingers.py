@@ -6,11 +6,13 @@ import sys
 
 MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$", re.IGNORECASE)
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-SUMMED = ("w", "ad", "as", "pd", "ps")
+JUNCTION = ("ad", "as", "pd", "ps")
 
-# A zero area tells the kit's model to compute a default junction, so areas that Magic has
-# already counted on another finger of the net are written as this instead.
-NO_JUNCTION = 1e-24
+# Junctions are left to the kit's model, which computes them from the finger count as the
+# PCell draws them. Magic writes a net's whole diffusion on one finger and zero on the others,
+# and the model reads a zero as a request for its default, so the fingers' own figures count
+# the junctions about twice. Summed into one device they read about 10% under the schematic's
+# capacitance on the varactor, because the model then treats them as one finger's figures.
 
 
 class NetlistError(Exception):
@@ -56,26 +58,19 @@ def merge(lines):
         key = (model.lower(), gate, bulk, ends, fields["l"])
         if key not in groups:
             groups[key] = {"name": name, "drain": drain, "source": source, "fields": fields,
-                           "count": 0, "sums": dict.fromkeys(SUMMED, 0.0)}
+                           "count": 0, "width": 0.0}
             order.append(key)
         group = groups[key]
         group["count"] += int(float(fields.get("ng", "1")))
-        swapped = drain != group["drain"]
-        for item in SUMMED:
-            other = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}.get(item, item) if swapped else item
-            group["sums"][item] += value(fields.get(other, "0"))
+        group["width"] += value(fields["w"])
 
     merged = []
     for key in order:
         group = groups[key]
         model, gate, bulk = key[0], key[1], key[2]
-        fields = dict(group["fields"])
+        fields = {name: text for name, text in group["fields"].items() if name not in JUNCTION}
+        fields["w"] = f"{group['width']:.6g}"
         fields["ng"] = str(group["count"])
-        for item in SUMMED:
-            total = group["sums"][item]
-            if item in ("ad", "as", "pd", "ps") and total == 0:
-                total = NO_JUNCTION
-            fields[item] = f"{total:.6g}"
         text = " ".join(f"{name}={fields[name]}" for name in fields)
         merged.append(f"{group['name']} {group['drain']} {gate} {group['source']} {bulk} {model} {text}")
     return others, merged

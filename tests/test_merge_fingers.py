@@ -53,20 +53,16 @@ def test_fingers_merge_with_their_sums(tmp_path):
     assert set(merged) == {"X1", "X4"}
     assert merged["X1"]["w"] == pytest.approx(15e-6)
     assert merged["X1"]["ng"] == 3
-    # X2 is turned round, so its source area counts on the drain side of X1
-    assert merged["X1"]["ad"] == pytest.approx(2e-12)
-    assert merged["X1"]["as"] == pytest.approx(5e-12)
+    assert merged["X1"]["l"] == pytest.approx(0.5e-6)
     assert merged["X4"]["w"] == pytest.approx(5e-6)
+    assert merged["X4"]["ng"] == 1
 
 
-def test_zero_area_stays_counted_once(tmp_path):
-    text = NETLIST.replace("as=3p ps=7u", "as=0 ps=0").replace("as=1p ps=5u", "as=0 ps=0")
-    text = text.replace("X2 B G A VSS sg13_lv_nmos ad=2p pd=6u", "X2 B G A VSS sg13_lv_nmos ad=0 pd=0")
-    result, target = run(tmp_path, text)
+def test_junctions_are_left_to_the_model(tmp_path):
+    result, target = run(tmp_path, NETLIST)
     assert result.returncode == 0, result.stderr
-    merged = devices(target)
-    assert 0 < merged["X1"]["as"] < 1e-20
-    assert 0 < merged["X4"]["as"] < 1e-20
+    for fields in devices(target).values():
+        assert not set(fields) & {"ad", "as", "pd", "ps"}
 
 
 def test_other_elements_are_kept(tmp_path):
