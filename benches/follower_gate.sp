@@ -3,7 +3,7 @@
 .include ../circuits/quad.sp
 .include ../circuits/doubler.sp
 
-.param f0=2e9
+.param f0=2.1e9
 
 * supply, bias and enable
 Vsupply SUPPLY 0 {vdd}
@@ -14,16 +14,17 @@ XMB NB NB 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 Cbias NB 0 2p
 Venable EN 0 pwl(0 0 1n 0 1.1n {vdd})
 
-* core outputs, 0.3 V peak per side through the core's 380 ohm loads
-Vp CP 0 dc {vdd-0.3} sin({vdd-0.3} 0.3 {f0})
-Vn CN 0 dc {vdd-0.3} sin({vdd-0.3} -0.3 {f0})
-Rp CP D1 380
-Rn CN D2 380
+* core outputs, 0.15 V peak per side at the core's DC level through its 258 ohm loads
+Vp CP 0 dc {vdd-0.2} sin({vdd-0.2} 0.15 {f0})
+Vn CN 0 dc {vdd-0.2} sin({vdd-0.2} -0.15 {f0})
+Rp CP D1 258
+Rn CN D2 258
 
 Xfollow VDD 0 NB EN D1 D2 S1 S2 follower
 Xdoubler VDD 0 NB EN S1 S2 DOUT doubler
-* buffer input behind its 55 fF coupling
-Cload DOUT 0 100f
+* buffer input: its 0.19 pF coupling into about 130 ohm at the preamplifier's gate
+Cload DOUT GL 190f
+Rload GL 0 130
 
 .control
 set num_threads=1
@@ -43,7 +44,7 @@ set gate_worst = 0
 set tail_worst = 0
 set a2_worst = 1e3
 set spur_worst = 1e3
-foreach freq 1.7e9 2e9 2.25e9
+foreach freq 1.6e9 2.1e9 2.6e9
   alterparam f0 = $freq
   reset
   save v(d1) v(d2) v(s1) v(s2) v(dout) v(cp) v(xdoubler.ga) v(xdoubler.gb) i(vsupply)
@@ -105,7 +106,7 @@ foreach freq 1.7e9 2e9 2.25e9
   let vd = v(d1)[first,last] - v(d2)[first,last]
   let vs = v(s1)[first,last] - v(s2)[first,last]
   let vq = v(xdoubler.ga)[first,last] - v(xdoubler.gb)[first,last]
-  let ind = (v(cp)[first,last] - v(d1)[first,last])/380
+  let ind = (v(cp)[first,last] - v(d1)[first,last])/258
   let vo = v(dout)[first,last]
   let dout_dc = mean(vo)
   let vo = vo - dout_dc

@@ -34,7 +34,7 @@ XMH2 S2 ENF SR VSS sg13_lv_nmos w=2u l=0.13u ng=1
 * replica of the core's drain level at 1/200
 * Header, load, switch, lower device and source resistor are scaled from the core. The
 * upper device is at its minimum width and 0.35 um long, which puts the lower device as
-* deep in triode at ss_cold as the core's. SR then stays within +20 and -31 mV of the
+* deep in triode at ss_cold as the core's. SR then stays within +20 and -19 mV of the
 * running level of S1 across the corners.
 XMRH TR VSS VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XRRL TR DR VSS rsil w=0.5u l=3730u b=0

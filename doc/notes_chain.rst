@@ -15,23 +15,13 @@ Across eleven sizings the offset times the square root of the input capacitance 
 did not help. So 0.75 mV costs about 0.5 pF of input on each side, and the quad is now 180u and
 45u at 0.5u (K = 4): 0.70 mV and 0.53 pF.
 
-Follower mirror in triode
--------------------------
-
-The follower's mirror legs sat under their series enable switches with 5 mV less VDS than VDSAT
-at ss_cold (S1 at 0.23 V). A single PMOS header above both followers' drains now carries the
-enable, and the two followers' signal currents cancel in that shared drain, so it needs only a
-0.6 pF plate. The legs keep 40 mV beyond VDSAT, which is still short of 50 mV, because S1's level
-is the core's DC level less one follower VGS. More follower current lowers S1 further (1.85 mA:
-S1 at 0.21 V, the quad's input up by only 3 mV).
-
 Bias resistors loading the core
 -------------------------------
 
-With the 3 pF couplings the quad's input was 139 mV at 300 ohm of gate bias resistance and 159 mV
+With 3 pF couplings the quad's input was 139 mV at 300 ohm of gate bias resistance and 159 mV
 at 1 kohm. The resistors' real part, seen through the couplings and the followers' gates, damps
-the core: its swing rose from 250 to 267 mV. 600 ohm gives 153 mV and a faster common mode than
-1 kohm.
+the core: its swing rose from 250 to 267 mV. 600 ohm keeps most of that and a common-mode time
+constant of about 2 ns.
 
 Wider followers stop the core
 -----------------------------
@@ -43,14 +33,77 @@ the followers at 80u.
 Slow common mode of the quad's gates
 ------------------------------------
 
-The couplings carry the step of S1 and S2 at enable (VSS to 0.23 V at ss_cold) onto GA and GB,
-and the step decays through the bias resistors with a time constant of about 3.5 ns. The quad's
-gate bias crosses 1% at 14.9 ns after EN at mid-band (``enable``, ``gcm_settle_ns``), against the
-2 ns of ``quad_gate_settling``. Start-up is not affected: the 2f0 amplitude is past 90% at 4.4 ns
-at the top of the band (``spur``), because a high gate bias raises the tail current. A trial with
-the follower side and the stack held from ideal sources at their running levels settled in
-1.95 ns, so holding both plates only works with hold levels within a few millivolts and with the
-follower legs turned on as D1 rises (S1 dips by 0.16 V for 0.4 ns when the legs start before D1).
+With the 3 pF couplings and the followers' enable in a shared drain header, S1 and S2 rose from
+VSS by 0.23 to 0.56 V when the core started, and the couplings carried that step onto GA and GB.
+The gate bias stack was switched with EN, so VG fell from VDD at the same time. The quad's gate
+bias crossed 1% at 18 ns after EN at every corner against the 2 ns of ``quad_gate_settling``.
+Start-up was not affected (the 2f0 amplitude passed 90% at 4.4 ns at ss_cold), because a high
+gate bias raises the tail current.
+
+Both plates are now held. VG comes from a replica stack at 1/200 that never switches, behind
+40 pF, so it needs no settling, and the tails carry within 3% of their current from the full
+stack. S1 and S2 are held at a replica of their running level while EN is low, and the legs are
+switched again, so that they draw nothing from the hold. Three things set the margin:
+
+- The replica's level must stay within a few tens of millivolts of S1's running level (it is
+  20 mV above at ss_cold and 19 mV below at ff_hot). The core's drain level drops by 0.20 to
+  0.22 V at every corner, while a scaled replica's drop grew from 0.19 to 0.26 V from ss_cold
+  to ff_hot until its upper device was made 0.35 um long.
+- The legs start at the EN edge, before D1 and D2 rise (165 to 345 ps later), and pulled S1 and
+  S2 down by up to 0.3 V for about 0.2 ns. EN reaches the legs through 2 kohm now.
+- A hold on the stack's own diodes does not work, because a diode held at its running voltage
+  draws its running current from the replica.
+
+Moving the legs' switches below the mirrors raised the quad's input from 141 to 151 mV, but
+the mirrors' source step at enable moved NB by 1.06 to 1.38% at ff_hot, and the gate bias then
+settled in 2.8 ns at ss_cold or 2.9 ns at ff_hot, depending on the legs' delay.
+
+Disabled current through the drain header
+-----------------------------------------
+
+The shared PMOS drain header (240u/0.13u) that once enabled the followers leaked 13 uA at tt
+and 20 uA at ff_hot with VDD across it, and ``disabled_current`` read 20.5 and 28.4 uA against
+20 uA. The switched legs that the hold needs replaced it.
+
+Follower mirror headroom
+------------------------
+
+The legs' series switches leave the mirrors little VDS: S1 sits at the core's DC level less one
+follower VGS (0.24 V at ss_cold), and the mirrors at NB's density need 0.19 V. They have 10 mV
+beyond VDSAT on average at ss_cold, against the 50 mV that every current source should keep.
+Wider switches cost the quad's input more than they give (150u: 130 mV).
+
+The table gives VDS beyond VDSAT for the current sources and the signal devices of the chain,
+as the mean over 25 to 32 ns of a transient at the top of the band at ss_cold (commit bd9144c,
+scratch probe of the device parameters on ``benches/harness.inc``). The replica legs of the
+follower and of the gate bias were not probed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - VDS beyond VDSAT (mV)
+   * - Follower mirror legs XMS1, XMS2
+     - 9
+   * - Gate bias replica source XMU
+     - 3
+   * - Gate bias reference leg XMUN
+     - 264
+   * - Quad small devices XM2, XM4
+     - 424
+   * - Quad large device XM1
+     - 522
+   * - Preamplifier XM1
+     - 80
+   * - Preamplifier cascode XM2
+     - 269
+   * - Output device XM3
+     - 91
+   * - Output cascode XM4
+     - 560
+
+The gate bias replica's source has no headroom at ss_cold, so its current there is set partly by
+its VDS. It only sets VG's DC, and the tail current is within 3% of the full stack's.
 
 Chain gain rolling off at the top of the band
 ---------------------------------------------
@@ -58,8 +111,8 @@ Chain gain rolling off at the top of the band
 From the quad's output current, the chain gave f0 up to 3.0 dB more current gain than 2f0, at
 2f0 = 5.2 GHz. DOUT's impedance fell by 3.5 dB from 2.6 to 5.2 GHz (966 ohm against about
 140 fF) and the input coupling's high-pass made up only 1.4 dB. The doubler's load is now
-225 ohm and the preamplifier's feedback 490 ohm with a 0.19 pF coupling, which meets
-``chain_f0_gain`` at 2.9 to 4.9 dB less current gain at 5.2 GHz. The trade is recorded in
+225 ohm and the preamplifier's feedback 420 ohm with a 0.19 pF coupling, which meets
+``chain_f0_gain`` at about 4 dB less current gain at 5.2 GHz. The trade is recorded in
 ``runs/chain_attempts.rst``.
 
 Spectrum post stopped at the EN edge
