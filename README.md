@@ -26,19 +26,26 @@ the kit's sg13_lv MOS, rsil resistors and cmim capacitors.
 
 ## Blocks
 
-| Cell | File | Contents |
-|---|---|---|
-| `chirp_vco` | `circuits/chirp_vco.sp` | bias master, EN inverter, block instances |
-| `vbias` | `circuits/vbias.sp` | rsil divider and RC filter from VTUNE to VCTL |
-| `mvib` | `circuits/mvib.sp` | multivibrator with its floating MOS varactor and hold replica |
-| `follower` | `circuits/follower.sp` | two source followers with switched mirror legs |
-| `doubler` | `circuits/doubler.sp` | couplings, gate bias, tail bias and load around `quad` |
-| `quad` | `circuits/quad.sp` | unbalanced quad (K:1:K:1) and its two tails |
-| `outbuf` | `circuits/outbuf.sp` | cascode preamplifier with shunt feedback, open-drain cascode |
+| Cell | File | Contents | View |
+|---|---|---|---|
+| `chirp_vco` | `circuits/chirp_vco.sp` | bias master, EN inverter, block instances | schematic |
+| `vbias` | `circuits/vbias.sp` | rsil divider and RC filter from VTUNE to VCTL | schematic |
+| `mvib` | `circuits/mvib.sp`, `layout/mvib.py` | multivibrator with its floating MOS varactor | drawn |
+| `mvib_hold` | `circuits/mvib_hold.sp` | hold replica and enable compensation of the core | schematic |
+| `follower` | `circuits/follower.sp` | two source followers with switched mirror legs under a replica hold | schematic |
+| `doubler` | `circuits/doubler.sp` | couplings, gate bias, tail bias and load around `quad` | schematic |
+| `quad` | `circuits/quad.sp`, `layout/quad.py` | unbalanced quad (K:1:K:1) and its two tails, common-centroid | drawn |
+| `outbuf` | `circuits/outbuf.sp` | cascode preamplifier with shunt feedback, open-drain cascode | schematic |
 
-The IP has no logic besides the EN inverter, two transistors in `chirp_vco`. EN only switches
-series devices in the current paths, so there is no sequence or state to verify, and no logic
-bench, synthesis flow or logic fault applies to it.
+The drawn cells are placed from the kit's PCells by short KLayout scripts (`make layout` writes
+`build/mvib.gds` and `build/quad.gds`), and `layout/rules.py` measures the latch-up tie distance
+(LU.b) and the wide-metal spacing rules on both. Pictures of the two cells are
+`doc/mvib_layout.png` and `doc/quad_layout.png`.
+
+The IP has no logic besides three enable inverters of two transistors each (in `chirp_vco`,
+`follower` and `outbuf`). EN only switches series devices and holds in the current paths, so
+there is no sequence or state to verify, and no logic bench, synthesis flow or logic fault
+applies to it.
 
 ## Results
 
