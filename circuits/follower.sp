@@ -8,7 +8,7 @@ XMF1 VDD D1 S1 VSS sg13_lv_nmos w=80u l=0.13u ng=20
 XMF2 VDD D2 S2 VSS sg13_lv_nmos w=80u l=0.13u ng=20
 
 * enable switches
-* 60u/0.13u: 25 mV at 1.4 mA (ss_cold). A wider switch loads S1 and S2 more than it
+* 60u/0.13u: 36 mV at 1.36 mA (ss_cold). A wider switch loads S1 and S2 more than it
 * gives back in headroom.
 XME1 S1 EL X1 VSS sg13_lv_nmos w=60u l=0.13u ng=12
 XME2 S2 EL X2 VSS sg13_lv_nmos w=60u l=0.13u ng=12
@@ -19,7 +19,7 @@ XME2 S2 EL X2 VSS sg13_lv_nmos w=60u l=0.13u ng=12
 XRE EN EL VSS rsil w=0.5u l=150u b=0
 
 * mirror legs
-* 96u/0.5u: 1.4 mA each from NB (ss_cold)
+* 96u/0.5u: 1.50 mA (tt) and 1.36 mA (ss_cold) each from NB
 XMS1 X1 NBF VSS VSS sg13_lv_nmos w=96u l=0.5u ng=16
 XMS2 X2 NBF VSS VSS sg13_lv_nmos w=96u l=0.5u ng=16
 

@@ -29,7 +29,7 @@ XMc2 X1 X1 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=1
 * leaves O1 at VDD while M4 turns on: 0.62 pF gave a 17 mA output burst at enable.
 XCc VC VSS cap_cmim w=10u l=10u
 
-* 48u/0.13u: 1.94 mA (tt), 1.41 mA (ss_cold)
+* 48u/0.13u: 2.07 mA (tt), 1.50 mA (ss_cold)
 XM1 N1 G S1 VSS sg13_lv_nmos w=48u l=0.13u ng=16
 * 15 ohm with 3.9 pF: sets O1's DC with M1's VGS, and so the output stage's current
 XRs S1 VSS VSS rsil w=2u l=4.35u b=0
@@ -57,7 +57,8 @@ XRf O1 G VSS rsil w=0.5u l=30u b=0
 
 * Open-drain cascode, gate on O1
 .subckt outbuf_output VDD VSS ENB O1 OUT
-* 62u/0.13u: sized to the power limit at tt; narrow to keep O1's capacitance low
+* 62u/0.13u: 4.1 mA (tt), 2.6 mA (ss_cold), sized to the power limit at tt; narrow to keep
+* O1's capacitance low
 XM3 N3 O1 VSS VSS sg13_lv_nmos w=62u l=0.13u ng=20
 * 62u/0.13u cascode: keeps M3 saturated at ss_cold, and its gate EC is the output's enable
 XM4 OUT EC N3 VSS sg13_lv_nmos w=62u l=0.13u ng=20

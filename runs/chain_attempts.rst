@@ -267,7 +267,10 @@ moved pout by -0.15 dB at tt and -0.2 dB at ss_cold (commit bd9144c).
      - 10.62
      - 20.02
 
-The power at tt leaves 0.22 mW under the 15 mW limit. pout stays 9.5 dB short at tt and 14.5 dB
+Twenty mismatch samples of ``spur`` at ss_cold gave 28.6 dB at the worst (sample 15), every
+sample at least 24 dB, and start-up within 5.2 ns. At commit 3b690c9, before the holds, the
+worst was 33.5 dB (sample 8); the first cut had 20.9 dB. The power at tt leaves 0.22 mW under
+the 15 mW limit. pout stays 9.5 dB short at tt and 14.5 dB
 short at ss_cold. The budget above shows why -15 dBm is out of reach within 15 mW without an
 inductor while the chain's f0 row holds: the chain would need 17 to 19 dB of current gain at
 5.2 GHz and gives 5 to 8 dB. Reaching it would take a low-loss resonance at DOUT and at the
