@@ -61,12 +61,12 @@ at ss_cold, 5.24 GHz at tt), for the circuits of commit bd9144c.
      - 0.21
      - 1.12
 
-Two nodes set the budget. DOUT is capacitive at 2f0 (about 140 fF against its 225 ohm load), and
-the output gate (about 250 fF) is driven through 106 ohm. With the chain's f0 row held, which
+Two nodes set the budget. DOUT is mostly capacitive at 2f0, about 0.2 pF against its 225 ohm
+load, and the output gate's node is about 105 ohm there. With the chain's f0 row held, which
 asks the current gain at f0 to stay at or below its gain at 2f0, neither node can be given a
 higher resistance: at 966 ohm of doubler load and 0.98 kohm of feedback the chain had 8.3 dB of
-current gain at 5.2 GHz (ss_cold) but gave f0 3.0 dB more than 2f0. The row costs about 4 dB of
-2f0 gain at the top of the band.
+current gain at 5.2 GHz at ss_cold (commit 5abfc53) but gave f0 3.0 dB more than 2f0. The row
+costs about 4 dB of 2f0 gain at the top of the band.
 
 Starting point and first cut
 ----------------------------
@@ -159,16 +159,16 @@ density and VG, and the tail resistors went from 560 to 455 ohm (2u/130u).
      - 14.46
      -
 
-Result: +0.5 dB at both corners for 0.13 mW less. The quad's input fell by 1.5 mV, because the
-tails' larger devices' current loads the couplings more, so the tail cannot grow much further
-without the quad's input row.
+Result: +0.5 dB at both corners for 0.13 mW less. The quad's input fell by 1.5 mV, because more
+tail current raises the quad's input capacitance, so the tails cannot grow much further without
+the quad's input row.
 
 Attempt 2: preamplifier degeneration and output pair
 -----------------------------------------------------
 
 Lever: the output stage's current through the preamplifier's degeneration. O1's DC is M1's VGS
 plus its degeneration drop, and O1 is the output device's gate. The degeneration went from 34 to
-15 ohm with the output pair at 70u (the third buffer prototype's setting), and the feedback from
+15 ohm with the output pair at 70u (the third prototype of the design review), and the feedback from
 490 to 420 ohm to keep the chain's f0 row.
 
 .. list-table:: Attempt 2 on 9c7551d
@@ -195,7 +195,7 @@ plus its degeneration drop, and O1 is the output device's gate. The degeneration
 
 Result: +2.2 dB for 1.4 mW, over the power limit. With the output pair at 57u and the stack of
 attempt 1 paying for it, pout was -24.7 dBm (tt) and -29.6 dBm (ss_cold) at 14.57 mW, and the f0
-row -0.31 dB. The output stage gives about 0.7 dB for each further milliampere.
+row -0.31 dB. The output stage gives about 1.8 dB for each further milliampere at this size.
 
 Attempt 3: preamplifier input device and load
 ----------------------------------------------
@@ -223,8 +223,8 @@ of attempt 1.
      - 14.43
      -
 
-Result: nothing at tt and 0.2 dB lost at ss_cold. O1 is the output gate's node, and its capacitance, not the preamplifier's
-load or transconductance, sets the gain there.
+Result: nothing at tt and 0.2 dB lost at ss_cold. O1 is the output gate's node, and its
+capacitance, not the preamplifier's load or transconductance, sets the gain there.
 
 Decision
 --------
@@ -270,12 +270,12 @@ moved pout by -0.15 dB at tt and -0.2 dB at ss_cold (commit bd9144c).
 Twenty mismatch samples of ``spur`` at ss_cold gave 28.6 dB at the worst (sample 15), every
 sample at least 24 dB, and start-up within 5.2 ns. At commit 3b690c9, before the holds, the
 worst was 33.5 dB (sample 8); the first cut had 20.9 dB. The power at tt leaves 0.22 mW under
-the 15 mW limit. pout stays 9.5 dB short at tt and 14.5 dB
-short at ss_cold. The budget above shows why -15 dBm is out of reach within 15 mW without an
+the 15 mW limit. pout stays 9.5 dB short at tt and 14.5 dB short at ss_cold. The budget above shows why -15 dBm is out of reach within 15 mW without an
 inductor while the chain's f0 row holds: the chain would need 17 to 19 dB of current gain at
 5.2 GHz and gives 5 to 8 dB. Reaching it would take a low-loss resonance at DOUT and at the
-output gate (a tuned load at 2f0), or, at the output stage's slope of about 0.7 dB per
-milliampere found here and in the prototypes, far more than the remaining 0.2 mW.
+output gate (a tuned load at 2f0). At the 1.8 dB per milliampere of attempt 2 it would take 5 to
+8 mA more in the output stage, 6 to 10 mW over the limit, and that slope falls as the output
+device's gate capacitance grows with it.
 
 Coupling plates at enable
 -------------------------
@@ -308,7 +308,8 @@ levels for the trials.
      - 1.74
      - 0.86
 
-The last row is the circuit. It keeps every enable row (disabled current 14.3, 10.9 and 18.2 uA
+The drain header of the first row also leaked 20.5 and 28.4 uA at tt and ff_hot with EN low,
+against the 20 uA of ``disabled_current``. The last row is the circuit. It keeps every enable row (disabled current 14.3, 10.9 and 18.2 uA
 against 20 uA, NB's largest step 0.74%), but the quad's input at the top of the band at ss_cold
 falls to 141 mV against the 150 mV of ``quad_input``. The legs' switches add capacitance at S1
 and S2 and leave the mirrors 10 mV beyond VDSAT. Below the mirrors they gave 151 mV, but then
