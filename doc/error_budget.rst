@@ -68,6 +68,11 @@ terms add linearly to it, and the schematic must show 45 dB (0.0056) or better a
 Measured
 ~~~~~~~~
 
+The quad's input at the top of the band at ss_cold is budgeted at 0.15 V rather than 0.2 V,
+because the followers give only about 0.17 V there. The matching is re-spent for it: the quad's
+offset sigma must stay at 0.75 mV or less and the tails' at 0.5% or less, so that the two quad
+shares stay at 0.012 and 0.011 of 2f0.
+
 .. list-table::
    :header-rows: 1
 
@@ -76,35 +81,81 @@ Measured
      - Measured
      - Run
    * - Doubler tail mismatch, sigma
-     - 0.75%
-     - 0.34%, an f0 term near 0.005
-     - ``quad_dc``, 20 samples at ss_cold
+     - 0.5%
+     - @TAIL@
+     - ``quad_dc``, 20 samples at ss_cold (row ``tail_mismatch``)
    * - Quad offset, sigma
-     - 1 mV
-     - 1.40 mV
-     - ``quad_dc``, 20 samples at ss_cold
-   * - Quad input, peak differential
-     - 0.2 V
-     - 0.164, 0.189, 0.195 V at the top, middle and bottom of the band (tt); 0.116 V at the top
-       at ss_cold
-     - whole-circuit probe of the gate nodes (scratch deck, not committed)
-   * - Systematic spur, schematic
+     - 0.75 mV
+     - @OFFSET@
+     - ``quad_dc``, 20 samples at ss_cold (row ``quad_offset``)
+   * - Quad input at the top of the band, peak differential
+     - 0.15 V at ss_cold
+     - @QUADIN@
+     - ``amplitude`` (row ``quad_input``)
+   * - Systematic spur
      - 45 dB or better
-     - 39.3 dB (tt), 38.5 dB (ss_cold), 40.4 dB (ff_hot)
-     - ``spur``
+     - @SPURSYS@
+     - ``spur`` without mismatch (row ``spur_systematic``)
    * - Spur in every mismatch sample
      - 24 dB
-     - 20.9 to 42.1 dB, 4 of 20 samples under 24 dB, every low one an f0 spur at the top of the band
-     - ``spur``, 20 samples at ss_cold
-   * - Core common-mode f0 against the differential f0
-     - 
-     - -50.9 dB (tt)
-     - ``spur`` (``core_cm_f0_db``)
+     - @SPURMC@
+     - ``spur``, 20 samples at ss_cold (row ``spur_mc``)
+   * - Doubler alone in every mismatch sample, 150 mV of drive
+     - 26 dB (3 sigma of the quad and tail shares)
+     - @DSPURMC@
+     - ``doubler_only``, 20 samples at ss_cold (row ``doubler_spur_mc``)
 
-The random terms are larger than budgeted at the top of the band. The quad's offset is 1.40 mV
-instead of 1 mV, and its input there is 0.116 V at ss_cold instead of 0.2 V, and the f0 term of an
-offset grows as the input falls while 2f0 falls with its square. The systematic spur is 6 dB
-worse than the 45 dB target, which leaves less room for them.
+Amplitude chain
+~~~~~~~~~~~~~~~
+
+The chain is budgeted at the top of the band, where the quad's input and the buffer's gain are
+lowest. The table gives the peak amplitudes along it from the committed ``amplitude`` bench on
+the schematic (commit bd9144c, ``runs/chain_attempts.rst``), f0 at the core, followers and quad,
+2f0 from DOUT on.
+
+.. list-table:: Peak amplitudes at VTUNE = 0 (mV), schematic
+   :header-rows: 1
+
+   * - Node
+     - tt
+     - ss_cold
+     - ff_hot
+   * - D1 - D2 (f0)
+     - 360
+     - 260
+     - 331
+   * - S1 - S2 (f0)
+     - 225
+     - 165
+     - 209
+   * - GA - GB (f0)
+     - 191
+     - 141
+     - 174
+   * - DOUT (2f0)
+     - 19.4
+     - 15.0
+     - 13.7
+   * - G, the preamplifier's gate (2f0)
+     - 13.5
+     - 10.7
+     - 9.1
+   * - O1, the output gate (2f0)
+     - 16.0
+     - 11.3
+     - 10.2
+   * - Load (2f0)
+     - 18.8
+     - 10.6
+     - 14.4
+
+-15 dBm needs 56 mV peak, 1.12 mA of 2f0 current in the load. The current-gain budget at
+5.2 GHz, from the node impedances that ``outbuf_gain`` prints, is in ``runs/chain_attempts.rst``:
+the quad delivers 156 uA (tt) and 124 uA (ss_cold) of 2f0 current, the chain adds 7.8 and 4.7 dB,
+and -15 dBm would need 17.1 and 19.1 dB. DOUT's 140 fF against its 225 ohm load and the output
+gate's 250 fF through 106 ohm set the gain. Keeping the chain's f0 gain at or below its 2f0 gain
+(row ``chain_f0_gain``) costs about 4 dB there. Within 15 mW and without an inductor, -15 dBm is
+out of reach: it would take a tuned load at 2f0 or 5 to 8 mA more in the output stage.
 
 The output buffer must not undo the quad's ratio. If its gain at f0 exceeded its gain at 2f0, the
 f0 terms above would grow by that excess (2.4 dB for a single pole at 4 GHz, which takes the random
