@@ -28,11 +28,11 @@ are from the schematic runs named in the last column.
      - The spur budget was a 1-sigma RSS of 0.033 held against the every-sample limit of 0.063.
        Twenty samples all passing need sigma of 0.021 or less.
      - serious
-     - Random RSS of 0.021 or less, quad small devices of WL 5 um2 (20u/0.25u). The built chain
-       gives 189 mV at the quad's gates at mid-band (tt), from followers at 1.2 mA through
-       0.36 pF, which the settling after EN (C1) held below the plan's 5 pF.
+     - Random RSS of 0.021 or less. The quad input is budgeted at 0.15 V at the top of the band
+       at ss_cold (E1), with the quad's offset sigma at 0.75 mV or less and the tails' at 0.5%
+       or less.
      - Locked row ``spur_mc`` (20 samples at ss_cold). The 200-sample sweep is ``make mismatch``,
-       not run yet.
+       not run on the extracted cells (listed in ``signoff/pending``).
    * - R3
      - EN pulled NB to VSS, and 50 uA into the mirrors' gates and the coupling RCs takes 11 to
        60 ns, so ``startup`` fails 20 ns.
@@ -84,7 +84,8 @@ are from the schematic runs named in the last column.
        of its tt value.
      - moderate
      - gm1 R of 1.3 or more at tt.
-     - The crossings run, not run yet (listed in ``signoff/pending``).
+     - The crossings run outside CI (``runs/crossings.rst``). At ss devices with bcs passives the
+       core does not start at the top of the band, which is listed in ``signoff/pending``.
    * - R10
      - Without a shared tail, M3 and M4 mismatch leaves a common-mode f0 on D1 and D2.
      - moderate
@@ -94,9 +95,9 @@ are from the schematic runs named in the last column.
    * - R11
      - The varactor's bias followed VL, which follows VDD, so pushing was about Kvco.
      - moderate
-     - Not adopted. The varactor's sources and drains follow VL and VR, which follow VDD, because
-       a VSS-referenced bias drifted after enable (C1). Pushing is 8.0 GHz/V at tt, and the
-       stretch row stays unmet.
+     - The varactor's sources and drains follow VL and VR, which follow VDD, because a
+       VSS-referenced bias drifted after enable (C1). An always-on VSS-referenced return was
+       tried again for F9 and not adopted (``runs/f9_varactor_return.rst``).
      - Stretch row ``pushing`` at every corner.
    * - R12
      - CI holds about 180 whole-circuit transients, three times the first count.

@@ -49,99 +49,90 @@ applies to it.
 
 ## Results
 
-Figures are from the schematic (every block with its `cparasitic` wire loads, no layout), from
-one `signoff run signoff/chirp.toml` of the committed circuits. The mismatch rows use 20 fixed-seed
-samples at ss_cold. Rows that are missed stand in `signoff/pending` with their reason.
+The figures below come from one `signoff run signoff/chirp.toml` of commit @COMMIT@, in which
+`mvib` and `quad` are simulated from signoff's extraction of their layout and every other block
+from its schematic with the kit's `cparasitic` wire loads. The mismatch rows use 20 fixed-seed
+samples at ss_cold. The rows that are missed stand in `signoff/pending` with their reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| band_low (GHz) | at most 3.4, tt | 3.284 | | | met |
-| band_high (GHz) | at least 4.5, tt | 5.508 | | | met |
-| tuning_ratio | at least 1.18 | 1.677 | 1.619 | 1.694 | met |
-| function_tt (GHz, VTUNE = VDD/2) | 3.4 to 4.5, tt | 4.207 | | | met |
-| function (doubling) | 1.98 to 2.02 | 2.000 | 2.000 | 2.000 | met |
-| spur (dB) | at least 30 | 39.3 | 38.5 | 40.4 | met |
-| spur_mc (dB, 20 samples) | at least 24 | | 20.9 to 42.1 | | missed, 4 of 20 under |
-| startup (ns) | at most 20 | 1.9 | 3.8 | 3.4 | met |
-| startup_mc (ns, 20 samples) | at most 20 | | 3.0 to 4.6 | | met |
-| pout (dBm) | at least -15 | -25.0 | -30.6 | -28.2 | missed |
-| power (mW) | at most 15, tt | 14.42 | | | met |
-| preamp_stability (deg) | at least 45 | 131.9 | 135.9 | 133.0 | met |
-| model_agreement (%) | at most 3 | | | | not built (model) |
-| phase_noise (dBc/Hz, stretch) | at most -70 | | | | not built (model) |
-| pushing (MHz/V, stretch) | at most 300 | 7968 | 7862 | 8227 | missed (stretch) |
+@LOCKED@
 
 The project's own rows:
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| band_low_schematic (GHz) | at most 3.3, tt | 3.284 | | | met |
-| band_high_schematic (GHz) | at least 5.2, tt | 5.508 | | | met |
-| bias_settling (ns) | at most 2 | 0 | 0 | 0 | met |
-| quad_gate_settling (ns) | at most 2 | 1.9 | 1.9 | 1.9 | met |
-| frequency_settling (%) | at most 0.3 | 0.07 | 0.003 | 0.12 | met |
-| ibias_pin_disabled (V) | at most 1 | 0.49 | 0.55 | 0.43 | met |
-| disabled_current (uA) | at most 20 | 7.7 | 6.0 | 10.0 | met |
-| restart (ns) | at most 20 | 4.99 | 3.61 | 6.13 | met |
-| rsil_noise (K) | at least 200 | 300 | 253 | 343 | met |
-| preamp_f0_gain (dB) | at most 0 | -0.92 | -0.55 | -1.06 | met |
-| varactor_ratio | at least 2.6 | 2.90 | 2.82 | 2.98 | met |
-| varactor_step (V) | 0.15 to 0.95 | 0.68 | 0.59 | 0.77 | met |
-| doubler_spur (dB) | at least 45 | 195 | 182 | 190 | met |
-| tail_mismatch (%, sigma of 20 samples) | at most 0.75 | | 0.34 | | met |
+@OWN@
 
-Output power across the tuning range at tt is -25.0, -21.1 and -19.5 dBm at VTUNE = 0, VDD/2 and
-VDD (`spur`). The doubler's output falls at the top of the band, where the quad's input is lowest,
-and this limits both pout and spur_mc (`runs/outbuf_attempts.rst`). Supply pushing is high because
-the varactor's bias follows the core's common mode, which follows VDD (`doc/design_review.rst`,
-R11).
+The band before and after extraction at tt (`runs/band_extraction.rst`):
+
+| Netlist | fmin (GHz) | fmax (GHz) | centre (GHz) |
+|---|---|---|---|
+@BAND@
+
+The extracted core's band is the pessimistic one, because signoff's extraction counts the
+varactor's junctions about twice (`doc/design_notes.rst`). Output power is short of -15 dBm at
+every corner and every tuning point. The chain's current gain at the top of the band is bounded
+by DOUT's and the output gate's capacitance while the chain's f0 gain is held under its 2f0 gain
+(`runs/chain_attempts.rst`).
 
 ## Sign-off
 
-The project needs `signoff`, the installed sign-off command, besides ngspice, the IHP SG13G2 PDK
-under `$PDK_ROOT` and Python 3 with numpy, scipy, matplotlib and pytest. `signoff run` judges every
-row of `signoff/chirp.toml` at every corner, and its last line is the verdict. Only SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI
-prints, with its best figure and reason.
+The project needs `signoff`, the installed sign-off command, besides ngspice, KLayout, Magic and
+netgen, the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with numpy, scipy, matplotlib, pytest
+and the klayout module. `signoff run` judges every row of a configuration at every corner, and
+its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failing item is listed in `signoff/pending`, which CI prints, with its best figure and reason.
+
+| Configuration | Kind | Judges |
+|---|---|---|
+| `signoff/chirp.toml` | models | every locked row and the project's own rows, with `mvib` and `quad` extracted |
+| `signoff/mvib.toml` | analog | DRC, LVS and the core's tuning ratio on its extraction |
+| `signoff/quad.toml` | analog | DRC, LVS and the doubler's spur on the extracted quad, and the layout fault |
+| `signoff/schematic.toml` | models | the schematic's band at tt, with no layout |
 
 ## Running
 
-Run `make` to simulate the whole circuit at tt, without mismatch, and print its figures. It exits
-non-zero while a row is missed. The test command, which CI
-runs, is
+Set up a virtual environment first, because a system Python may be externally managed (PEP 668)
+and refuse pip:
+
+    python3 -m venv .venv && . .venv/bin/activate
+    pip install numpy scipy matplotlib pytest klayout
+
+The test command, which CI runs, is
 
     make test
 
-It runs pytest on the spectrum code, prints `signoff/pending`, and runs `signoff run` on each
-configuration in `signoff/`. CI (`.ci/run`) installs the Python packages first. Use
-`make CORNER=ss_cold` for another corner and `make mismatch` for the long mismatch sweep of the
-spur bench, which is outside CI. The block benches `mvib_osc` and `follower_gate` have no row and
-are run with `signoff sim signoff/chirp.toml BENCH --corner CORNER --samples 0` while sizing.
+It draws the two cells (`make layout`, which also runs `layout/rules.py` on both), runs pytest,
+prints `signoff/pending`, and runs `signoff run` on each configuration in `signoff/`. `.ci/run`
+installs the packages into a virtual environment of its own before it.
+
+Run `make` to simulate the whole circuit at tt, without mismatch, and print its figures (`make
+CORNER=ss_cold` for another corner). The long sweeps are outside CI and record their results in
+`runs/`: `make sweep` runs the spur bench at nine tuning points at each corner, `make mismatch`
+runs 200 mismatch samples of the spur bench at ss_cold, and `make crossings` runs each block's
+shortest bench at the crossings of the ranges (`runs/long.toml`). The block benches
+`mvib_osc`, `follower_gate` and `operating` have no row and are run with `signoff sim
+signoff/chirp.toml BENCH --corner CORNER --samples 0` while sizing (`operating` with
+`--schematic`, because it reads device parameters by name).
 
 ## CPU time
 
-CPU time of one `signoff sim` of each bench at tt on this machine, one ngspice thread a run:
+Run time of each bench in the `signoff run signoff/chirp.toml` of the results above, on this
+machine's 8 cores with eight runs at a time, one ngspice thread a run. Each run keeps one core
+busy, so this is close to its CPU time. The drawn cells are simulated finger by finger from the
+extraction, which makes a whole-circuit run about ten times slower than on the schematic.
 
-| Bench | Runs | CPU (s) |
+| Bench | Runs | Time of one run (s) |
 |---|---|---|
-| `tune` | 7 VTUNE points | 57 |
-| `spur` | 3 VTUNE points, 45 ns each | 50 |
-| `enable` | EN 1-0-1, 105 ns | 35 |
-| `pushing` | VDD +-60 mV | 19 |
-| `doubler_only` | 20, 100, 200 mV | 8.0 |
-| `preamp_loop` | two AC sweeps | 1.4 |
-| `varactor_cv` | C-V sweep | 2.0 |
-| `outbuf_gain` | AC sweep | 1.2 |
-| `seed_noise` | .noise | 1.3 |
-| `quad_dc` | operating point, one sample | 1.2 |
+@CPU@
 
-The whole `signoff run signoff/chirp.toml` (three corners, 20 mismatch samples of `spur` and
-`quad_dc` at ss_cold) took 1437 s of CPU and 190 s on 8 cores. The 20 `spur` samples are most of
-it.
+The whole run took @WALL@ on 8 cores. The 20 `spur` samples are most of it.
 
 ## Documents
 
-- `doc/error_budget.rst`: spur, tuning and current budgets, with measured values.
-- `doc/design_review.rst`: the findings of the design review and what covers each.
-- `doc/design_notes.rst`: design failures met while sizing, with cause and fix.
-- `runs/`: recorded design attempts.
+- `doc/error_budget.rst`: spur, tuning, amplitude and current budgets, with measured values.
+- `doc/design_review.rst`: the findings of the design reviews and what covers each.
+- `doc/design_notes.rst`: design failures met while sizing and drawing, with cause and fix.
+- `runs/`: recorded design attempts, the crossings, the band before and after extraction, and the
+  configuration of the long sweeps.
