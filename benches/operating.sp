@@ -10,7 +10,7 @@ set num_threads=1
 set nsources = ( xcore.xm3 xcore.xm4 xhold.xm3r xfollow.xms1 xfollow.xms2 xdouble.xquad.xm1 xdouble.xquad.xm2 xdouble.xquad.xm3 xdouble.xquad.xm4 xbuffer.xp.xm1 xbuffer.xp.xm2 xbuffer.xo.xm3 xbuffer.xo.xm4 )
 set psources = ( xdouble.xbias.xmu )
 set ncurrents = ( xdouble.xquad.xmt1 xdouble.xquad.xmt2 xbuffer.xp.xm1 xbuffer.xo.xm3 )
-set pcurrents = ( xcore.xmh xfollow.xmh xdouble.xbias.xmu )
+set pcurrents = ( xcore.xmh xdouble.xbias.xmu )
 save i(Vsupply) i(Vsupplyo)
 foreach device $nsources $ncurrents
   save @n.xvco.{$device}.nsg13_lv_nmos[vds] @n.xvco.{$device}.nsg13_lv_nmos[vdss] @n.xvco.{$device}.nsg13_lv_nmos[ids]

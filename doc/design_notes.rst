@@ -330,3 +330,48 @@ the low-capacitance cmim raises the core's frequency to about 3.1 GHz, where the
 least gain. 11% more load resistance, 20% wider upper devices or 49% larger cross capacitors each
 failed alone. Resistance and width together started the core in 7.3 ns, and all three in 4.6 ns,
 but either pair lowers the top of the band by about 10% at tt (``runs/crossings.rst``).
+
+Current sources short of headroom at ss_cold
+--------------------------------------------
+
+Every current source should keep 50 mV of VDS beyond VDSAT at ss_cold. The ``operating`` bench
+reads it from a transient at VTUNE = VDD/2 on the schematic (``signoff sim signoff/chirp.toml
+operating --corner ss_cold --schematic``, commit 977ac36), as the mean over 25 to 45 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - ss_cold (mV)
+     - tt (mV)
+     - Reason where under 50 mV
+   * - Core lower pair M3, M4
+     - -26
+     - 94
+     - The stack is R I/2 + VGS1 + VDS3 from 1.08 V. M3 and M4 carry no signal gain, and
+       their current is held by the hold replica at the same density.
+   * - Hold replica M3R
+     - -9
+     - 101
+     - A scaled copy of M3, in triode with it, so the replica still tracks the branch.
+   * - Follower mirror legs
+     - 10
+     - 135
+     - S1 sits one follower VGS below the core's DC level, and wider series switches cost the
+       quad's input more than they give.
+   * - Gate bias replica source XMU
+     - 3
+     - 218
+     - It only sets VG's DC; the tail current stays within 3% of the full stack's.
+   * - Preamplifier M1
+     - 80
+     - 42
+     -
+   * - Output device M3
+     - 91
+     - 163
+     -
+   * - Quad devices, cascodes
+     - 269 or more
+     - 189 or more
+     -

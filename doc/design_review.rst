@@ -133,3 +133,153 @@ are from the schematic runs named in the last column.
        twenty mismatch samples at ss_cold fell to 11.3 dB of spur rejection (16.7 dB with them,
        20.9 dB after the settling fixes of C1).
      - Row ``preamp_f0_gain`` (``outbuf_gain`` AC bench, every corner).
+
+Review of the first transistor cut
+----------------------------------
+
+The first cut was read again as a whole: netlists, operating points at tt and ss_cold, node
+amplitudes along the chain, the benches and the measurement code. Its findings are F1 to F13. A
+reading of the revised plan added E1 to E5. Unless a row says otherwise, its figures are from
+the ``signoff run signoff/chirp.toml`` named in the README, with ``mvib`` and ``quad`` simulated
+from their extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The seed source held one draw for the whole run, so a constant 4 uA across VL and VR made
+       the 39 dB nominal spur and one offset in every mismatch sample, and the start-up rows
+       measured a kick.
+     - serious
+     - Draws of 10 ps with a sigma of 3.98 uA, from the core's density in ``seed_noise``
+       (17.8 pA/rtHz at tt). The source is gated on at the EN edge and left running. A delayed
+       trrandom stays at zero in ngspice 45, so the delay is a 100 ps ramp in a behavioural
+       source of the bench (``benches/seed.inc``).
+     - Rows ``seed_rms``, ``seed_mean`` and ``seed_before_enable`` at every corner (rms 0.997 of sigma, mean 0.017 of sigma, 0 uA before EN, at every corner).
+       ``spur`` prints the source's rms at each point. Row ``spur_systematic``, at least 45 dB
+       without mismatch: 68.2, 69.2 and 68.2 dB at tt, ss_cold and ff_hot. ``startup`` and ``startup_mc`` rerun: 2.5, 4.0 and 2.8 ns, and 2.6 to 4.0 ns over 20 samples.
+   * - F2
+     - The buffer lost signal from DOUT to the load while drawing 5.5 mA, and ``pout`` was
+       -30.6 dBm at ss_cold.
+     - serious
+     - The chain was budgeted by current gain from simulated node impedances, and three
+       attempts were made with distinct levers (``runs/chain_attempts.rst``). The best legal
+       buffer keeps the direct-coupled output gate with 15 ohm of degeneration and a 62u
+       output pair. -15 dBm is out of reach within 15 mW while the chain's f0 row holds.
+     - Locked row ``pout`` (-24.3, -28.1 and -26.0 dBm), listed in ``signoff/pending`` with its attempts.
+       ``outbuf_gain`` prints the current gain at 3.4, 4.5 and 5.5 GHz.
+   * - F3
+     - The 0.36 pF couplings kept 0.64 of the followers' swing, and the quad's input was 115 mV
+       at the top of the band at ss_cold.
+     - serious
+     - 3 pF couplings into 600 ohm of gate bias, held at enable from replicas (E4).
+     - Row ``quad_input`` (``amplitude`` bench, ss_cold): 161 mV at ss_cold on the extracted cells, 141 mV on the schematic (``runs/chain_attempts.rst``).
+   * - F4
+     - ``quad_gate_settling`` read 1.9 ns only because it averaged over fixed 1 ns windows.
+     - serious
+     - A sliding one-period average, its last crossing of 1% interpolated between 5 ps points.
+       The measure was proved on a synthetic node that settles with 1 ns: it read 3.074 ns
+       against 3.074 ns computed.
+     - Row ``quad_gate_settling``: 1.13, 2.20 and 0.93 ns, missed at ss_cold on the extracted cells and listed in ``signoff/pending``.
+   * - F5
+     - ``doubler_spur`` could not fail: ideal sines drove a quad without mismatch.
+     - serious
+     - ``doubler_only`` drives the doubler through 60 ohm into the output buffer with its
+       bias-tee and load. ``doubler_spur`` is kept, and on the extracted quad it judges the
+       wiring's symmetry (``signoff/quad.toml``). A new row holds every mismatch sample at
+       150 mV of drive to 26 dB, three sigma of the error budget's quad and tail shares
+       (RSS 0.016).
+     - Rows ``doubler_spur`` (66.9, 64.1 and 71.7 dB on the extracted quad) and ``doubler_spur_mc`` (19.2 to 51.9 dB, one of 20 samples under 26 dB, listed in ``signoff/pending``).
+   * - F6
+     - ``bias_settling`` read 0 ns by construction, and a failed measure passed as 0.
+     - moderate
+     - NB's largest deviation after EN, in percent, with every measure preset and checked.
+     - Row ``bias_settling``: 0.43, 0.65 and 0.43%.
+   * - F7
+     - ``preamp_loop`` left the doubler's EN floating, so the quad ran at a fifth of its tail.
+     - moderate
+     - EN is driven.
+     - Row ``preamp_stability``: 115.1, 119.1 and 115.2 deg, one crossing each.
+   * - F8
+     - Current sources at ss_cold in triode or at the edge.
+     - moderate
+     - Table of VDS beyond VDSAT at ss_cold from a transient (``operating`` bench) in the
+       design notes. The core's M3 and M4, the follower legs and the gate bias replica's
+       source stay under 50 mV, each with its reason there.
+     - ``signoff sim signoff/chirp.toml operating --corner ss_cold --schematic``.
+   * - F9
+     - Pushing was 8 GHz/V, because the varactor's bias followed VDD.
+     - moderate
+     - One attempt with the varactor returned to an always-on, VSS-referenced node
+       (``runs/f9_varactor_return.rst``): 470 MHz/V, still above the stretch row, and the
+       start-up at the top of the band at ss_cold rose to 20.8 ns. Not adopted.
+     - Stretch row ``pushing``: 5.87 to 6.03 GHz/V.
+   * - F10
+     - ``varactor_cv`` measured the whole disabled node with VCTL equal to VTUNE, and
+       ``mvib_osc`` loaded the core with the old doubler input.
+     - minor
+     - ``varactor_cv`` enables ``vbias`` and holds VL and VR at their running mean, so VCTL and
+       the plates sit where they run. ``mvib_osc`` loads the followers with the doubler and
+       buffer as built.
+     - Rows ``varactor_ratio`` (2.35, 2.30 and 2.40 on the extracted node, listed in ``signoff/pending``; 2.88 at tt on the schematic) and ``varactor_step`` (0.68, 0.59 and 0.78 V).
+   * - F11
+     - The README's CPU table was not reproducible.
+     - minor
+     - Measured again from one ``signoff sim`` of each bench at tt, with the conditions stated.
+     - The README's CPU table.
+   * - F12
+     - The spectrum tests held no off-grid tone, NaN or backwards time, and a rectangular
+       window passed them.
+     - minor
+     - Cases for an f0 spur at -45 dB beside the bias-tee's 251 MHz ring and at a frequency
+       whose cycles do not fill the record, a NaN sample and two swapped time points. With a
+       rectangular window the ring case reads 46.5 dB and fails its 0.3 dB bound.
+     - pytest (``tests/test_spectrum.py``).
+   * - F13
+     - The 200-sample sweep and the 45 dB systematic target were neither run nor listed.
+     - minor
+     - The systematic target is a row. Every unrun or unmet item is in ``signoff/pending``.
+     - ``signoff/pending``; row ``spur_systematic``.
+   * - E1
+     - The followers give 177 mV at the top of the band at ss_cold, so no coupling reaches
+       0.2 V, and the random spur terms grow past the every-sample budget.
+     - serious
+     - Quad input budgeted at 0.15 V, the quad at K = 4 and 0.5 um (179.2u and 44.8u) for an
+       offset sigma of 0.70 mV, tails of 490 ohm with 80u switches.
+     - Rows ``quad_input`` (161 mV at ss_cold on the extracted cells, 141 mV on the schematic (``runs/chain_attempts.rst``)), ``quad_offset`` (0.70 mV, ``signoff/schematic.toml``), ``tail_mismatch``
+       (0.32%, ``signoff/schematic.toml``), locked row ``spur_mc`` (28.1 to 50.1 dB).
+   * - E2
+     - While the feedback resistor sets the preamplifier's gate, little voltage is left across
+       its load, and its gain falls short.
+     - serious
+     - The buffer is budgeted stage by stage by current gain (``runs/chain_attempts.rst``).
+       The output gate's capacitance, not the preamplifier's load, sets the gain at 5 GHz.
+     - ``outbuf_gain``, ``preamp_stability``, ``pout``.
+   * - E3
+     - DOUT favours f0 by 4.5 to 5 dB, so a buffer that only keeps its own f0 gain under its 2f0
+       gain still lifts the spur.
+     - serious
+     - A 225 ohm doubler load, a 0.19 pF input coupling and 420 ohm of feedback keep the gain
+       from the quad's output current to the load at f0 at or below its gain at 2f0.
+     - Row ``chain_f0_gain`` (``outbuf_gain``, AC current into DOUT with the doubler at rest):
+       -0.37, -0.06 and -0.57 dB; +0.55 dB at the ff_wcs_hot crossing, listed.
+   * - E4
+     - Larger couplings take new charge at enable from the followers' step and from O1's step.
+     - moderate
+     - The follower legs are switched under a replica hold, and the quad's gate bias comes from
+       an always-on replica stack behind 40 pF. ``enable`` prints the settling of the
+       followers' common mode and of O1, which lies inside the start-up budget.
+     - Row ``quad_gate_settling`` (1.13, 2.20 and 0.93 ns, missed at ss_cold on the extracted cells and listed in ``signoff/pending``); ``enable`` prints ``scm_settle_ns`` and
+       ``o1_settle_ns`` (O1 1.65, 2.35 and 1.24 ns, the followers' common mode 2.39, 3.64 and 2.07 ns); rows ``startup`` and ``startup_mc``.
+   * - E5
+     - A seed source running while EN is low charges the disabled core and shortens the
+       measured start-up.
+     - moderate
+     - The source is gated on at the EN edge.
+     - Row ``seed_before_enable`` (0 uA before EN); ``startup`` and ``startup_mc``.

@@ -39,7 +39,7 @@ terms add linearly to it, and the schematic must show 45 dB (0.0056) or better a
    * - Unequal follower gain
      - random
      - 0.005
-     - follower gm 15 mS or more into 5 pF coupling
+     - follower gain 0.7 or more into 3 pF couplings
    * - Quad VT and beta mismatch (offset near 1 mV)
      - random
      - 0.012
@@ -82,27 +82,27 @@ shares stay at 0.012 and 0.011 of 2f0.
      - Run
    * - Doubler tail mismatch, sigma
      - 0.5%
-     - @TAIL@
+     - 0.32% (``signoff/schematic.toml``)
      - ``quad_dc``, 20 samples at ss_cold (row ``tail_mismatch``)
    * - Quad offset, sigma
      - 0.75 mV
-     - @OFFSET@
+     - 0.70 mV (``signoff/schematic.toml``)
      - ``quad_dc``, 20 samples at ss_cold (row ``quad_offset``)
    * - Quad input at the top of the band, peak differential
      - 0.15 V at ss_cold
-     - @QUADIN@
+     - 161 mV on the extracted cells, 141 mV on the schematic
      - ``amplitude`` (row ``quad_input``)
    * - Systematic spur
      - 45 dB or better
-     - @SPURSYS@
+     - 68.2, 69.2 and 68.2 dB (tt, ss_cold, ff_hot)
      - ``spur`` without mismatch (row ``spur_systematic``)
    * - Spur in every mismatch sample
      - 24 dB
-     - @SPURMC@
+     - 28.1 to 50.1 dB
      - ``spur``, 20 samples at ss_cold (row ``spur_mc``)
    * - Doubler alone in every mismatch sample, 150 mV of drive
      - 26 dB (3 sigma of the quad and tail shares)
-     - @DSPURMC@
+     - 19.2 to 51.9 dB, one sample under 26 dB
      - ``doubler_only``, 20 samples at ss_cold (row ``doubler_spur_mc``)
 
 Amplitude chain
@@ -226,7 +226,11 @@ Current
      - **10.3 mA, 12.3 mW** (the specification's limit is 15 mW)
      - **12.0 mA, 14.42 mW**
 
-The block currents are averages 20 to 30 ns after EN at VTUNE = VDD/2 from a whole-circuit
+The measured column is from the first cut. The chain's resizing since then moved the block
+currents: at tt the ``operating`` bench (schematic, commit 977ac36) reads 1.47 mA through the
+core's header, 0.77 mA in each quad tail, 2.07 mA in the preamplifier and 4.09 mA in the output
+device from VDDO, and the ``power`` row reads 14.70 mW on the extracted cells, 0.30 mW under the
+limit. The first cut's block currents were averages 20 to 30 ns after EN at VTUNE = VDD/2 from a whole-circuit
 transient of the committed circuits, read from the devices in each block's path (scratch deck,
 not committed). VDD carries 8.43 mA and VDDO 3.55 mA. The total power is the ``power`` row of
 ``spur`` at tt. The doubler's tails carry twice their budget, and the gate bias
