@@ -108,7 +108,7 @@ The band before and after extraction at tt (`runs/band_extraction.rst`):
 
 The extracted core's band is the pessimistic one, because signoff's extraction counts the
 varactor's junctions about twice (`doc/design_notes.rst`). Output power is short of -15 dBm at
-every corner and every tuning point. The chain's current gain at the top of the band is bounded
+every corner. The chain's current gain at the top of the band is bounded
 by DOUT's and the output gate's capacitance while the chain's f0 gain is held under its 2f0 gain
 (`runs/chain_attempts.rst`).
 
