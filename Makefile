@@ -6,7 +6,7 @@ SAMPLES ?= 200
 CROSSINGS := ss_cold ff_hot_low ss_bcs_cold ff_wcs_hot
 BLOCK_BENCHES := mvib_osc varactor_cv follower_gate doubler_only outbuf_gain preamp_loop
 
-.PHONY: all tt test layout sweep mismatch crossings clean
+.PHONY: all tt test layout schematic sweep mismatch crossings clean
 
 all: tt
 
@@ -15,7 +15,7 @@ tt:
 	signoff sim $(CONFIG) tune spur pushing enable preamp_loop outbuf_gain --corner $(CORNER) --samples 0
 
 # the README's test command
-test: layout
+test: layout schematic
 	python3 -m pytest -q tests
 	@echo "== signoff/pending"
 	@cat signoff/pending
@@ -26,20 +26,25 @@ test: layout
 	done
 
 # nine tuning points of the spur bench at each corner, outside CI
-sweep:
-	for corner in tt ss_cold ff_hot; do \
-		signoff sim $(LONG) spur_sweep --corner $$corner --samples 0 || exit 1; \
-	done
+sweep: layout
+	signoff sim $(LONG) spur_sweep --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/sweep
 
 # long mismatch sweep of the spur bench, outside CI
-mismatch:
+mismatch: layout
 	signoff sim $(CONFIG) spur --corner ss_cold --samples $(SAMPLES)
 
 # each block's shortest bench at the crossings of the ranges, outside CI
-crossings:
+crossings: layout
 	for corner in $(CROSSINGS); do \
 		signoff sim $(LONG) $(BLOCK_BENCHES) --corner $$corner --samples 0 || true; \
 	done
+
+# drawn cells' schematics with their estimated wire loads, for signoff/schematic.toml
+schematic: build/schematic/mvib.sp build/schematic/quad.sp
+
+build/schematic/%.sp: circuits/%.sp circuits/%_wires.inc
+	mkdir -p build/schematic
+	awk -v wires=circuits/$*_wires.inc '/^\.ends/ { while ((getline line < wires) > 0) print line } { print }' $< > $@
 
 # drawn cells, one KLayout run each with its own temporary folder
 PDK_ROOT ?= /opt/pdk

@@ -24,8 +24,9 @@ Rbias AUX NB 1meg
 XMB NB NB 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 XCB NB 0 cap_cmim w=36.5u l=36.5u
 
-* enable edge and its inverter
-Ven EN 0 pulse({enable_start*vdd} {vdd} 1n 100p 100p 1 2)
+* enable edge through 50 ohm, as in the whole-circuit harness, and its inverter
+Ven ENSRC 0 pulse({enable_start*vdd} {vdd} 1n 100p 100p 1 2)
+Ren ENSRC EN 50
 XMIP ENB EN AUX AUX sg13_lv_pmos w=2u l=0.13u
 XMIN ENB EN 0 0 sg13_lv_nmos w=1u l=0.13u
 
