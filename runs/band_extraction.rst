@@ -19,12 +19,18 @@ VDD.
      - centre (GHz)
      - at VDD/2 (GHz)
      - ratio
-   * - schematic
+   * - schematic, no wire loads
      - 3.341
      - 5.764
      - 4.553
      - 4.311
      - 1.725
+   * - schematic, estimated wire loads
+     - 3.252
+     - 5.307
+     - 4.279
+     - 4.121
+     - 1.632
    * - extracted
      - 3.168
      - 4.736
@@ -46,5 +52,13 @@ wiring and junctions that extraction adds are the largest share. About 7 points 
 from the extraction counting the varactor's junctions twice (``runs/mvib_layout_attempts.rst``),
 and the schematic's drawn cells carry no wire loads since they were drawn, which lifts its band
 by about 9% against the first cut's schematic. Decision: the locked band rows hold on the
-extraction (band_high keeps 0.24 GHz over 4.5 GHz). The schematic's own row band_low_schematic
-misses 3.3 GHz by 41 MHz, because its drawn cells lost their estimated wire loads, and is listed.
+extraction (band_high keeps 0.24 GHz over 4.5 GHz).
+
+Without wire loads the schematic's own row band_low_schematic missed 3.3 GHz by 41 MHz. The
+drawn cells' schematics can't hold the kit's ``cparasitic`` loads, because LVS reads them as
+ideal elements (``signoff run signoff/mvib.toml`` failed LVS with them in place). Their
+estimates now sit in ``circuits/mvib_wires.inc`` and ``circuits/quad_wires.inc``, and ``make
+schematic`` places them inside each subcircuit for ``signoff/schematic.toml`` only. The third
+row of the table comes from ``signoff sim signoff/schematic.toml tune --corner tt --samples 0``
+on commit d6d117a, and both schematic rows are met there. From the schematic with its estimated
+loads to the extraction, the band falls by 2.6% at fmin, 10.8% at fmax and 7.6% at the centre.
