@@ -120,8 +120,8 @@ None was drawn, since none comes near the row, and ``circuits/quad.sp`` was put 
 
 Attempt 1 (quad area): the offset falls as the square root of the area, but the larger input
 capacitance takes 10% of the gate amplitude, so three sigma falls by 0.6 dB for 0.8 mA more
-supply current. In the whole chain the
-loss is larger, because the quad also loads the followers and the core. ``amplitude`` on the
+supply current. In the whole chain the loss is larger, because the quad also loads the followers
+and the core. ``amplitude`` on the
 schematic at ss_cold (``signoff sim signoff/chirp.toml amplitude --corner ss_cold --schematic
 --samples 0 -j 1``, the candidate in a scratch copy of the tree) reads 86.6 mV at the quad's
 input at the top of the band against 107.6 mV for the committed quad, and 185 mV on the core
