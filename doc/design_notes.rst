@@ -161,6 +161,16 @@ and to XR, against about 94 um2 drawn. A copy of the extracted netlist with thes
 1e-24 ran at 2.573 GHz instead of 2.382 GHz at VTUNE = 0 V. This is a fault of the extraction
 as signoff runs it, not of the layout, and the figures that signoff reports still carry it.
 
+Wire loads of the drawn cells rejected by LVS
+---------------------------------------------
+
+With the kit's ``cparasitic`` wire loads put back into ``circuits/mvib.sp``, the band on the
+schematic was met again (3.252 GHz against 3.3 GHz at tt), but ``signoff run signoff/mvib.toml``
+failed LVS, because it reads them as ideal elements that can't be drawn. The estimates now sit in
+``circuits/mvib_wires.inc`` and ``circuits/quad_wires.inc``. ``make schematic`` places them inside
+each subcircuit under ``build/schematic/``, and only ``signoff/schematic.toml`` simulates those
+copies. Where a cell is drawn, its extraction takes their place.
+
 Bottom plates of the coupling capacitors
 ----------------------------------------
 
@@ -330,6 +340,9 @@ the low-capacitance cmim raises the core's frequency to about 3.1 GHz, where the
 least gain. 11% more load resistance, 20% wider upper devices or 49% larger cross capacitors each
 failed alone. Resistance and width together started the core in 7.3 ns, and all three in 4.6 ns,
 but either pair lowers the top of the band by about 10% at tt (``runs/crossings.rst``).
+The extracted core fails in the same way (``signoff sim runs/long.toml mvib_osc --corner
+ss_bcs_cold``, commit d6d117a, 8 mV of swing at 48 ns). Its enable edge now comes through 50 ohm,
+because the ideal EN source stopped the extracted run at the edge.
 
 Current sources short of headroom at ss_cold
 --------------------------------------------

@@ -73,6 +73,12 @@ because the followers give only about 0.17 V there. The matching is re-spent for
 offset sigma must stay at 0.75 mV or less and the tails' at 0.5% or less, so that the two quad
 shares stay at 0.012 and 0.011 of 2f0.
 
+Note that the quad's share was taken too small. The square law of the pair gives f0 over 2f0 of
+four times the offset over the input amplitude, 0.020 for 0.75 mV at 0.15 V, and the extracted
+quad gives 0.038 to 0.064 per millivolt at the 110 mV that ``doubler_only`` puts on the gates
+(``runs/doubler_mc_attempts.rst``). The row ``doubler_spur_mc`` keeps the bound of 26 dB that
+this budget set, and misses it in one sample of 20.
+
 .. list-table::
    :header-rows: 1
 
