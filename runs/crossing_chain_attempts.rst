@@ -185,6 +185,31 @@ rppd.
 The DC operating point is unchanged (the feedback resistor carries no current): 4.10 mA in the
 output pair and O1 at 0.740 V at tt.
 
+.. list-table:: Attempt 3 in the whole circuit, ``spur`` (mvib and quad extracted)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+   * - pout, worst point (dBm), committed buffer
+     - -24.3
+     - -28.1
+   * - pout, worst point (dBm), attempt 3
+     - -24.13
+     - -27.35
+   * - Spur rejection, worst point (dB)
+     - 68.8
+     - 69.6
+   * - Power (mW)
+     - 14.70
+     - 10.54
+
+The ``preamp_loop`` phase margin is 104.8, 110.2 and 105.4 deg at tt, ss_cold and ff_hot, and
+112.0, 115.1 and 101.7 deg at ff_hot_low, ss_bcs_cold and ff_wcs_hot. ``spur`` was not run at
+ff_hot, whose 2f0 current gain at 5.2 GHz fell by 0.20 dB. The fault
+``tests/faults/feedback_stray_zero.patch``, applied to a copy of the project, gives a row figure
+of +3.84, +4.01 and +3.50 dB at tt, ss_cold and ff_hot (``outbuf_gain``).
+
 Decision: attempt 3 is the circuit. The crossing is a row of ``signoff/schematic.toml``
 (``chain_f0_gain_crossing``), judged on the schematic as the other crossings are. On the drawn
 quad the crossing still misses by 0.21 dB, because the extracted drains tilt DOUT further; about
