@@ -6,9 +6,9 @@
 
 * Input coupling
 .subckt outbuf_input DOUT G VSS
-* 8.9u x 8.9u, about 0.12 pF: into the gate's low feedback resistance it is a high-pass that
+* 11u x 11u, about 0.19 pF: into the gate's low feedback resistance it is a high-pass that
 * makes up part of DOUT's tilt towards f0
-XCi G DOUT cap_cmim w=8.9u l=8.9u
+XCi G DOUT cap_cmim w=11u l=11u
 * bottom plate on G, so DOUT, the doubler's high-impedance node, carries the least capacitance
 XCip G VSS cparasitic c=15f
 XCwd DOUT VSS cparasitic c=3f
@@ -31,9 +31,9 @@ XCc VC VSS cap_cmim w=10u l=10u
 
 * 48u/0.13u: 2.07 mA (tt), 1.50 mA (ss_cold)
 XM1 N1 G S1 VSS sg13_lv_nmos w=48u l=0.13u ng=16
-* 15 ohm with 5.9 pF: sets O1's DC with M1's VGS, and so the output stage's current
+* 15 ohm with 3.9 pF: sets O1's DC with M1's VGS, and so the output stage's current
 XRs S1 VSS VSS rsil w=2u l=4.35u b=0
-XCs S1 VSS cap_cmim w=62.5u l=62.5u
+XCs S1 VSS cap_cmim w=50u l=50u
 * 66u/0.13u cascode: N1 at 0.33 V keeps M1 saturated
 XM2 O1 VC N1 VSS sg13_lv_nmos w=66u l=0.13u ng=22
 * 210 ohm: sets M1's current from VDD - VGS, and with about 120 fF on O1 a pole near 6 GHz
@@ -50,14 +50,9 @@ XCwv EV VSS cparasitic c=1f
 
 * Shunt feedback, also the gate bias
 .subckt outbuf_feedback O1 G VSS
-* 460 ohm: sets G's DC. The low gate resistance makes the input coupling a high-pass, and
+* 420 ohm: sets G's DC. The low gate resistance makes the input coupling a high-pass, and
 * it trades 2f0 gain for a flat chain: at 0.98 kohm f0 had 3 dB more current gain than 2f0.
-* Most of it is rppd, which moves 8% over the corners against 29% for rsil at wcs and 70 C,
-* so the high-pass holds at fast devices with worst-case passives. The rsil share keeps the
-* corner up at ss_cold, where rppd is 8% high.
-XRf O1 FM VSS rsil w=0.5u l=6u b=0
-XRfp FM G VSS rppd w=1u l=1.2u b=0
-XCwf FM VSS cparasitic c=1f
+XRf O1 G VSS rsil w=0.5u l=30u b=0
 .ends outbuf_feedback
 
 * Open-drain cascode, gate on O1

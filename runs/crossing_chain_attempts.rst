@@ -210,10 +210,12 @@ ff_hot, whose 2f0 current gain at 5.2 GHz fell by 0.20 dB. The fault
 ``tests/faults/feedback_stray_zero.patch``, applied to a copy of the project, gives a row figure
 of +3.84, +4.01 and +3.50 dB at tt, ss_cold and ff_hot (``outbuf_gain``).
 
-Decision: attempt 3 is the circuit. The crossing is a row of ``signoff/schematic.toml``
-(``chain_f0_gain_crossing``), judged on the schematic as the other crossings are. On the drawn
-quad the crossing still misses by 0.21 dB, because the extracted drains tilt DOUT further; about
-0.3 dB more of input high-pass would cover it, for about 0.3 dB of 2f0 gain at every corner.
+Decision: attempt 3 is not adopted. The specification builds the oscillator with the kit's rsil
+resistors, and rppd would be the only other resistor in the IP. The buffer stays as committed
+before these attempts, and the crossing is a row of ``signoff/schematic.toml``
+(``chain_f0_gain_crossing``), judged on the schematic as the other crossings are, and listed in
+``signoff/pending`` while it misses. On the drawn quad attempt 3 still missed by 0.21 dB, because
+the extracted drains tilt DOUT further.
 
 Design note
 -----------
@@ -221,6 +223,6 @@ Design note
 At ff_wcs_hot the output chain passed f0 with 0.55 dB more current gain than 2f0. Every RC product
 of the buffer was built from rsil and cmim, which at wcs and 70 C are about 1.45 times typical, so
 the input high-pass fell towards f0 and the preamplifier's pole towards 2f0. Values of rsil alone
-could hold it only for about 1 dB of 2f0 gain at every corner. The feedback resistor is now mostly
-rppd, which moves 8% at the corners against up to 29% for rsil, with a rsil part that holds ss_cold and ff_hot,
-and the input and degeneration capacitors were resized around it.
+could hold it only for about 1 dB of 2f0 gain at every corner. A feedback resistor made mostly of
+rppd, which moves 8% at the corners against up to 29% for rsil, held it on the schematic, but it
+is not used, because the oscillator is built with rsil resistors.
