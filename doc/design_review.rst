@@ -70,7 +70,10 @@ are from the schematic runs named in the last column.
        0.5 kohm from VL and VR, not from a VSS-referenced node, because that node's step at
        enable made the frequency drift (C1). ``vbias`` instead sets VCTL = 0.9 VTUNE + 0.1 VDD,
        which puts the C-V step at VCTL = 0.68 V (tt), inside the range.
-     - Rows ``varactor_ratio`` and ``varactor_step`` (``varactor_cv`` bench at every corner).
+     - Rows ``varactor_ratio`` and ``varactor_step`` (``varactor_cv`` bench at every corner), and
+       ``varactor_ratio_schematic`` (``signoff/schematic.toml``), which stands in while the
+       extraction's default junctions hold ``varactor_ratio`` under 2.6
+       (``runs/varactor_junctions.rst``).
    * - R8
      - Equation (30) of the reference overstates the doubler's conversion gain by about 4.7 dB at
        K = 11.25, so ``pout`` fails when sized by it.
@@ -85,7 +88,9 @@ are from the schematic runs named in the last column.
      - moderate
      - gm1 R of 1.3 or more at tt.
      - The crossings run outside CI (``runs/crossings.rst``). At ss devices with bcs passives the
-       core does not start at the top of the band, which is listed in ``signoff/pending``.
+       core does not start at the top of the band, on the schematic and on the extraction
+       (``signoff sim runs/long.toml mvib_osc --corner ss_bcs_cold``), which is listed in
+       ``signoff/pending`` with five recorded changes.
    * - R10
      - Without a shared tail, M3 and M4 mismatch leaves a common-mode f0 on D1 and D2.
      - moderate
@@ -196,6 +201,8 @@ from their extraction.
        150 mV of drive to 26 dB, three sigma of the error budget's quad and tail shares
        (RSS 0.016).
      - Rows ``doubler_spur`` (66.9, 64.1 and 71.7 dB on the extracted quad) and ``doubler_spur_mc`` (19.2 to 51.9 dB, one of 20 samples under 26 dB, listed in ``signoff/pending``).
+       Sample 12 holds a 3.8 sigma quad offset, and three quad levers gained at most 0.6 dB
+       (``runs/doubler_mc_attempts.rst``).
    * - F6
      - ``bias_settling`` read 0 ns by construction, and a failed measure passed as 0.
      - moderate
@@ -227,7 +234,10 @@ from their extraction.
      - ``varactor_cv`` enables ``vbias`` and holds VL and VR at their running mean, so VCTL and
        the plates sit where they run. ``mvib_osc`` loads the followers with the doubler and
        buffer as built.
-     - Rows ``varactor_ratio`` (2.35, 2.30 and 2.40 on the extracted node, listed in ``signoff/pending``; 2.88 at tt on the schematic) and ``varactor_step`` (0.68, 0.59 and 0.78 V).
+     - Rows ``varactor_ratio`` (2.35, 2.30 and 2.40 on the extracted node, listed in
+       ``signoff/pending`` with a ``tool:`` reason; 2.69, 2.65 and 2.72 with the extraction's
+       junctions counted once), ``varactor_ratio_schematic`` (2.79 to 2.94 on the schematic with
+       its estimated wire loads) and ``varactor_step`` (0.68, 0.59 and 0.78 V).
    * - F11
      - The README's CPU table was not reproducible.
      - minor
@@ -245,7 +255,9 @@ from their extraction.
      - The 200-sample sweep and the 45 dB systematic target were neither run nor listed.
      - minor
      - The systematic target is a row. Every unrun or unmet item is in ``signoff/pending``.
-     - ``signoff/pending``; row ``spur_systematic``.
+     - ``signoff/pending``; row ``spur_systematic``. ``make sweep`` ran once
+       (``runs/sweep.rst``); ``make mismatch`` needs about 40 CPU-hours on the extracted cells
+       and was not run, which ``signoff/pending`` says.
    * - E1
      - The followers give 177 mV at the top of the band at ss_cold, so no coupling reaches
        0.2 V, and the random spur terms grow past the every-sample budget.
@@ -268,7 +280,8 @@ from their extraction.
      - A 225 ohm doubler load, a 0.19 pF input coupling and 420 ohm of feedback keep the gain
        from the quad's output current to the load at f0 at or below its gain at 2f0.
      - Row ``chain_f0_gain`` (``outbuf_gain``, AC current into DOUT with the doubler at rest):
-       -0.37, -0.06 and -0.57 dB; +0.55 dB at the ff_wcs_hot crossing, listed.
+       -0.37, -0.06 and -0.57 dB. Row ``chain_f0_gain_crossing`` (``signoff/schematic.toml``):
+       +0.58 dB at ff_wcs_hot, listed with three attempts (``runs/crossing_chain_attempts.rst``).
    * - E4
      - Larger couplings take new charge at enable from the followers' step and from O1's step.
      - moderate
