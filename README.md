@@ -103,11 +103,14 @@ The band before and after extraction at tt (`runs/band_extraction.rst`):
 
 | Netlist | fmin (GHz) | fmax (GHz) | centre (GHz) |
 |---|---|---|---|
-| schematic (`signoff/schematic.toml`) | 3.341 | 5.764 | 4.553 |
+| schematic with estimated wire loads (`signoff/schematic.toml`) | 3.252 | 5.307 | 4.279 |
 | extracted `mvib` and `quad` (`signoff/chirp.toml`) | 3.168 | 4.736 | 3.952 |
 
-The extracted core's band is the pessimistic one, because signoff's extraction counts the
-varactor's junctions about twice (`doc/design_notes.rst`). Output power is short of -15 dBm at
+Note that signoff's extraction counts the varactor's junctions about twice
+(`runs/varactor_junctions.rst`), so the extracted core runs about 8% slow at the top of the band.
+The band rows are pessimistic there, but the figures at the top of the band are not: on a copy
+with each junction counted once, the quad's input at ss_cold reads 134 mV against the 150 mV of
+`quad_input`, and pout -30.8 dBm. `signoff/pending` lists this. Output power is short of -15 dBm at
 every corner. The chain's current gain at the top of the band is bounded
 by DOUT's and the output gate's capacitance while the chain's f0 gain is held under its 2f0 gain
 (`runs/chain_attempts.rst`).
@@ -125,7 +128,7 @@ failing item is listed in `signoff/pending`, which CI prints, with its best figu
 | `signoff/chirp.toml` | models | every locked row and the project's own rows, with `mvib` and `quad` extracted |
 | `signoff/mvib.toml` | analog | DRC, LVS and the core's tuning ratio on its extraction |
 | `signoff/quad.toml` | analog | DRC, LVS and the doubler's spur on the extracted quad, and the layout fault |
-| `signoff/schematic.toml` | models | the schematic's band at tt, with no layout |
+| `signoff/schematic.toml` | models | the schematic with estimated wire loads: band at tt, quad matching, varactor ratio, and the output chain at the ff_wcs_hot crossing |
 
 ## Running
 
