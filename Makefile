@@ -3,6 +3,7 @@ CONFIG := signoff/chirp.toml
 LONG := runs/long.toml
 CORNER ?= tt
 SAMPLES ?= 200
+JOBS ?= 8
 CROSSINGS := ss_cold ff_hot_low ss_bcs_cold ff_wcs_hot
 BLOCK_BENCHES := mvib_osc varactor_cv follower_gate doubler_only outbuf_gain preamp_loop
 
@@ -29,9 +30,9 @@ test: layout schematic
 sweep: layout
 	signoff sim $(LONG) spur_sweep --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/sweep
 
-# long mismatch sweep of the spur bench, outside CI
-mismatch: layout
-	signoff sim $(CONFIG) spur --corner ss_cold --samples $(SAMPLES)
+# long mismatch sweep of the spur bench on the schematic, outside CI
+mismatch: schematic
+	signoff sim runs/mismatch.toml spur --corner ss_cold --samples $(SAMPLES) -j $(JOBS) --out build/mismatch
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: layout
