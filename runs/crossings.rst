@@ -69,3 +69,14 @@ at tt can't spend. At ff_wcs_hot the chain passes f0 with 0.55 dB more current g
 
 Decision: both cases are listed in ``signoff/pending`` under ``crossings``, with the levers
 above, and are not yet rows.
+
+Second run, extracted cells
+---------------------------
+
+``runs/long.toml`` now simulates ``mvib`` and ``quad`` from their extraction, as
+``signoff/chirp.toml`` does. On commit d6d117a, ``mvib_osc`` at ss_bcs_cold still found no
+oscillation at VTUNE = 0 (8 mV of swing at 48 ns), and the core crossing stays listed in
+``signoff/pending`` under ``crossings``. The output chain's crossing is now the row
+``chain_f0_gain_crossing`` of ``signoff/schematic.toml`` (+0.58 dB at ff_wcs_hot on the schematic
+with its estimated wire loads), listed with the three attempts of
+``runs/crossing_chain_attempts.rst``.
