@@ -388,3 +388,26 @@ operating --corner ss_cold --schematic``, commit 977ac36), as the mean over 25 t
      - 269 or more
      - 189 or more
      -
+
+Doubler spur from the quad's offset
+-----------------------------------
+
+Sample 12 of ``doubler_spur_mc`` read 19.2 dB against 26 dB at ss_cold. The cause is the quad's
+offset (-2.66 mV, mostly a three-sigma draw of the eight fingers of M2). At the 110 mV that the
+bench puts on the gates the pairs work in their square-law range, where f0 over 2f0 is about 4.4
+times the offset over the gate amplitude (0.041 per mV), and the error budget's quad share had
+taken 40% of that. Neither the quad's area, its length split nor its tail current moved three
+sigma by more than 0.6 dB before the gate amplitude dropped. A fix needs a larger gate amplitude
+(``runs/doubler_mc_attempts.rst``), and the row is listed.
+
+Output chain at fast devices with worst-case passives
+-----------------------------------------------------
+
+At ff_wcs_hot the output chain passed f0 with 0.55 dB more current gain than 2f0. Every RC
+product of the buffer is built from rsil and cmim, which at wcs and 70 C are about 1.45 times
+typical, so the input high-pass falls towards f0 and the preamplifier's pole towards 2f0. Values
+of rsil alone hold it only for about 1 dB of 2f0 gain at every corner. A feedback resistor made
+mostly of rppd, which moves 8% at the corners against up to 29% for rsil, held it on the
+schematic, but it is not used, because the oscillator is built with rsil resistors
+(``runs/crossing_chain_attempts.rst``). The row ``chain_f0_gain_crossing`` is listed.
+
