@@ -33,8 +33,8 @@ XCw3 PU VSS cparasitic c=1f
 * input coupling, bottom plates on the follower side
 * 3 pF against 0.53 pF of quad input keeps 0.86 of the followers' swing at 2.5 GHz.
 * Both plates are held at their running levels while EN is low (S1 and S2 by the
-* follower's replica, GA and GB through the bias resistors from VG), because any
-* step across them decays through the bias resistors with a time constant of 2 ns.
+* follower's replica, GA and GB by the gate clamp from VG), because any step across
+* them decays through the bias resistors with a time constant of 2 ns.
 XCA GA S1 cap_cmim w=44.7u l=44.7u
 XCB GB S2 cap_cmim w=44.7u l=44.7u
 * bottom plates at 2% of the plate, and the wiring
@@ -56,6 +56,21 @@ Xbias VDD VSS NB EN VG doubler_bias
 * is about 2 dB at the top of the band instead of 3.5 dB with 966 ohm
 XRL VDD DOUT VSS rsil w=1u l=32u b=0
 
+* gate clamp at enable
+* The PMOS switches short the bias resistors while EN is low, and fade out over the
+* first few nanoseconds after it rises as ENC follows EN. The couplings then take their
+* charge from the running level of S1 and S2 while the core starts. Without the clamp the
+* step from the held level to the running level reached the gates and decayed through the
+* bias resistors (2 ns), and the gate bias settled in 2.2 ns at ss_cold.
+* 20u/0.13u: a wider switch loads GA and GB, and its turn-off disturbs them as much
+* as it gains
+XMC1 GA ENC VG VDD sg13_lv_pmos w=20u l=0.13u ng=4
+XMC2 GB ENC VG VDD sg13_lv_pmos w=20u l=0.13u ng=4
+* 20 kohm and 0.34 pF with the switches' gates, 8 to 10 ns. The switches turn off once
+* ENC is within a threshold of VG, which comes early at ff_hot, where VG is only 0.63 V.
+XRC EN ENC VSS rsil w=0.5u l=143u b=9
+XCC ENC VSS cap_cmim w=15u l=15u
+
 * tails are switched by EN itself
 Xquad VDD VSS GA GB EN DOUT quad
 
@@ -68,4 +83,5 @@ XCw5 VG VSS cparasitic c=5f
 XCw9 DOUT VSS cparasitic c=3f
 XCw10 NB VSS cparasitic c=3f
 XCw11 EN VSS cparasitic c=3f
+XCw12 ENC VSS cparasitic c=2f
 .ends doubler

@@ -34,8 +34,8 @@ XMH2 S2 ENF SR VSS sg13_lv_nmos w=2u l=0.13u ng=1
 * replica of the core's drain level at 1/200
 * Header, load, switch, lower device and source resistor are scaled from the core. The
 * upper device is at its minimum width and 0.35 um long, which puts the lower device as
-* deep in triode at ss_cold as the core's. SR then stays within +20 and -19 mV of the
-* running level of S1 across the corners.
+* deep in triode at ss_cold as the core's. DR sits 11 mV above the core's running drain
+* level at ss_cold and 33 mV below it at ff_hot.
 XMRH TR VSS VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XRRL TR DR VSS rsil w=0.5u l=3730u b=0
 XMR1 DR DR HR VSS sg13_lv_nmos w=0.15u l=0.35u
@@ -44,7 +44,10 @@ XMR3 LR NB VR VSS sg13_lv_nmos w=0.63u l=0.5u
 XRRS VR VSS VSS rsil w=0.5u l=660u b=0
 
 * replica follower at 1/400
-XMRF VDD DR SR VSS sg13_lv_nmos w=0.3u l=0.13u
+* 0.45u, wider than its share, puts SR 40 mV above S1's running level at ss_cold and
+* 2 mV below it at ff_hot. A high SR is taken up by the doubler's gate clamp, but the
+* clamp is weak at ff_hot, and a low SR there reached the gates (+0.9 %).
+XMRF VDD DR SR VSS sg13_lv_nmos w=0.45u l=0.13u
 XMRE SR VDD XR VSS sg13_lv_nmos w=0.15u l=0.13u
 XMRS XR NB VSS VSS sg13_lv_nmos w=0.24u l=0.5u
 
