@@ -62,11 +62,12 @@ XRL VDD DOUT VSS rsil w=1u l=32u b=0
 * charge from the running level of S1 and S2 while the core starts. Without the clamp the
 * step from the held level to the running level reached the gates and decayed through the
 * bias resistors (2 ns), and the gate bias settled in 2.2 ns at ss_cold.
-* 20u/0.13u: a wider switch loads GA and GB, and its turn-off disturbs them as much
-* as it gains
-XMC1 GA ENC VG VDD sg13_lv_pmos w=20u l=0.13u ng=4
-XMC2 GB ENC VG VDD sg13_lv_pmos w=20u l=0.13u ng=4
-* 20 kohm and 0.34 pF with the switches' gates, 8 to 10 ns. The switches turn off once
+* 15u/0.13u: while the switches fade out, they conduct more on the half period in which
+* GA or GB is their source, and pull the gates down. At 20u that reached -1.06 % with fast
+* devices and wcs passives, and at 10u the clamp was too weak at ss_cold.
+XMC1 GA ENC VG VDD sg13_lv_pmos w=15u l=0.13u ng=3
+XMC2 GB ENC VG VDD sg13_lv_pmos w=15u l=0.13u ng=3
+* 20 kohm and 0.34 pF with the switches' gates, about 8 to 10 ns. The switches turn off once
 * ENC is within a threshold of VG, which comes early at ff_hot, where VG is only 0.63 V.
 XRC EN ENC VSS rsil w=0.5u l=143u b=9
 XCC ENC VSS cap_cmim w=15u l=15u

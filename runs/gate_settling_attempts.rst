@@ -87,16 +87,17 @@ held level is 23 mV below the final one and the error is positive (+0.86 % at it
 Attempt 3: gate clamp at enable
 -------------------------------
 
-A PMOS switch across each bias resistor (20u/0.13u) has its gate at ENC, which follows EN
+A PMOS switch across each bias resistor has its gate at ENC, which follows EN
 through an rsil resistor and a cap_cmim capacitor. The switches are on while EN is low, so the
 gates sit at VG, and stay on while the followers start, so the couplings take the charge of the
 running level of S1 and S2 instead of holding a step. They fade out as ENC comes within a
 threshold of VG. The network draws no DC current.
 
 Sizes were chosen with the probe (extracted cells, 25 ns). The error columns give the extremes
-of the sliding average from 1.25 ns after EN on.
+of the sliding average from 1.25 ns after EN on. Unless a row says otherwise, the switches are
+20u/0.13u with their well at VDD, and the replica follower is 0.3u.
 
-.. list-table:: Gate clamp variants, probe on the extracted cells
+.. list-table:: Gate clamp delay and switch, probe on the extracted cells
    :header-rows: 1
 
    * - Variant
@@ -127,12 +128,48 @@ of the sliding average from 1.25 ns after EN on.
      - 1.28, -1.07 to 0.00
      - 1.00, -0.16 to +0.36
 
-The clamp fixes ss_cold with any delay, but it is weak at ff_hot, where VG is 0.63 V and the
-switches have little gate drive, and there the 23 mV low hold still reached the gates. A wider
+The 10 kohm, 0.15 pF variant also ran through the ``enable`` bench: 0.99 ns at tt and 2.63 ns
+at ff_hot. The clamp fixes ss_cold with any delay, but it is weak at ff_hot, where VG is 0.63 V
+and the switches have little gate drive, and there the 23 mV low hold still reached the gates. A wider
 switch or one with its well at VG gained little and disturbed the gates more at turn-off. The
 replica follower XMRF was widened from 0.3u to 0.45u, which raised the held level by 21 mV at
 ff_hot (now 2 mV below the final level) and by 26 mV at ss_cold (now 40 mV above it, where the
-clamp takes it up). This is the state in ``circuits/doubler.sp`` and ``circuits/follower.sp``.
+clamp takes it up).
+
+The crossings were then probed on ``enable``'s ff_hot netlist with the supply or the
+passives changed. At ff_wcs_hot (ff, 1.32 V, 70 C, wcs passives) the 20u clamp settled in
+3.90 ns (3.82 ns with no clamp and the 0.3u replica follower, where the held level is 28 mV
+low and the error peaks at +2.11 %). The slower delay lets the switches fade out while the
+swing at the gates is already large. A switch near its threshold conducts more on the half
+period in which GA or GB is its source, so it pulls the gates down, to -1.06 % at 3.3 ns. A
+narrower switch pumps less but clamps less at ss_cold.
+
+.. list-table:: Switch width, 20 kohm and 0.34 pF, replica follower 0.45u, probe on the extracted cells, settling (ns)
+   :header-rows: 1
+
+   * - Switch
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_wcs_hot
+   * - 20u/0.13u
+     - not run
+     - 1.28
+     - 1.00
+     - 3.90
+   * - 15u/0.13u
+     - 1.30
+     - 1.48
+     - 1.04
+     - 1.11
+   * - 10u/0.13u
+     - 1.51
+     - 1.90
+     - 1.09
+     - 1.14
+
+The switches are 15u/0.13u. This is the state in ``circuits/doubler.sp`` and
+``circuits/follower.sp``.
 
 .. list-table:: ``enable``, extracted cells, before and after attempt 3
    :header-rows: 1
@@ -142,29 +179,29 @@ clamp takes it up). This is the state in ``circuits/doubler.sp`` and ``circuits/
      - ss_cold
      - ff_hot
    * - ``quad_gate_settling`` (ns)
-     - 1.13, 1.19
-     - 2.20, 1.29
-     - 0.93, 1.01
+     - 1.13, 1.31
+     - 2.20, 1.49
+     - 0.93, 1.05
    * - ``bias_settling`` (%)
      - 0.43, 0.43
      - 0.65, 0.65
      - 0.43, 0.42
    * - ``frequency_settling`` (%)
-     - 0.048, 0.046
-     - 0.019, 0.020
-     - 0.048, 0.057
+     - 0.048, 0.047
+     - 0.019, 0.023
+     - 0.048, 0.056
    * - ``ibias_pin_disabled`` (V)
      - 0.48, 0.48
      - 0.54, 0.54
      - 0.43, 0.43
    * - ``disabled_current`` (uA)
-     - 15.1, 15.43
-     - 11.55, 11.91
-     - 19.0, 19.39
+     - 15.1, 15.42
+     - 11.55, 11.90
+     - 19.0, 19.38
    * - ``restart`` (ns)
      - 2.91, 2.91
-     - 2.60, 3.12
-     - 3.14, 3.14
+     - 2.60, 2.61
+     - 3.14, 3.58
 
 The figures before attempt 3 at ss_cold were rerun on its parent commit. Those at tt and ff_hot
 are from the last extracted run of every row, on the same circuit. Other benches after
@@ -179,7 +216,7 @@ attempt 3, on the extracted cells, with the figures of that run before it:
      - Command
    * - ``amplitude.quad_in_top_mv``
      - ss_cold
-     - 160.2 mV (161 before)
+     - 160.4 mV (161.1 before)
      - ``signoff sim signoff/chirp.toml amplitude --corner ss_cold --samples 0 -j 1``
    * - ``spur.power_mw``
      - tt
@@ -187,11 +224,11 @@ attempt 3, on the extracted cells, with the figures of that run before it:
      - ``signoff sim signoff/chirp.toml spur --corner tt --samples 0 -j 1``
    * - ``spur.spur_rejection_db``
      - tt
-     - 68.6 dB (68.2 before)
+     - 68.5 dB (68.2 before)
      - same run
    * - ``spur.pout_dbm``
      - tt
-     - -24.38 dBm (-24.3 before, row missed before and after)
+     - -24.37 dBm (-24.3 before, row missed before and after)
      - same run
    * - ``spur.startup_ns``
      - tt
@@ -203,7 +240,7 @@ attempt 3, on the extracted cells, with the figures of that run before it:
      - ``signoff sim signoff/chirp.toml spur --corner ss_cold --samples 0 -j 1``
    * - ``spur.pout_dbm``
      - ss_cold
-     - -28.20 dBm (-28.1 before, row missed before and after)
+     - -28.19 dBm (-28.1 before, row missed before and after)
      - same run
    * - ``spur.startup_ns``
      - ss_cold
@@ -214,24 +251,21 @@ attempt 3, on the extracted cells, with the figures of that run before it:
      - 10.54 mW
      - same run
 
-The disabled current rose by 0.35 uA at ss_cold and 0.39 uA at ff_hot. It came with the wider
-replica follower (19.04 uA at ff_hot with the first clamp and the 0.3u follower). The bench
-reads it 24 to 30 ns after EN falls, while the core's drains are still decaying: a probe at
+The disabled current rose by 0.3 to 0.4 uA at every corner. It came with the
+wider replica follower (19.04 uA at ff_hot with the 10 kohm, 0.15 pF clamp and the 0.3u
+follower). The bench reads it 24 to 30 ns after EN falls, while the core's drains are still decaying: a probe at
 ff_hot shows S1 at 0.63 V in that window, following D1 at 0.78 V, and the supply current still
 falling (21.1 uA at 10 to 16 ns after EN falls, 19.0 uA at 24 to 30 ns, before the wider
 replica follower). The operating point of the same netlist with EN low draws 21.8 uA at
 ff_hot, with or without attempt 3.
 
-Two crossings were probed with the scratch copy, on ``enable``'s ff_hot netlist with the supply
-or the passives changed. At ff_hot_low (1.08 V) the gate bias settles in 1.16 ns. At ff_wcs_hot
-it settles in 3.90 ns (3.82 ns before attempt 3). There, the held level is 28 mV low before
-attempt 3 and the error peaks at +2.11 %. After it, the slower clamp fades out while the swing
-at the gates is already large, and a switch near its threshold conducts more on the half
-period in which GA is its source, so it pulls the gates down (-1.06 % at 3.3 ns). With the
-10 kohm and 0.15 pF delay the crossing read 2.91 ns.
+With the 15u switches the probe gives 1.23 ns at ff_hot_low (1.11 ns before attempt 3) and
+1.06 ns at ss_bcs_cold, besides the 1.11 ns at ff_wcs_hot above. These crossings are the
+``enable`` netlist of ff_hot or ss_cold with the supply or the passives of ``runs/long.toml``
+changed, cut at 25 ns, and are not rows.
 
-Decision: kept. The row is met at the three corners with 0.7 ns in hand at ss_cold. The
-ff_wcs_hot crossing misses before and after. Attempt 3 was not run with mismatch.
+Decision: kept. The row is met at the three corners with 0.5 ns in hand at ss_cold. Attempt 3
+was not run with mismatch.
 
 Design note
 -----------
@@ -243,5 +277,7 @@ slow rise as the core's swing settles, and the bias resistors remove either with
 constant. PMOS switches across the bias resistors now stay on for the first few nanoseconds
 after EN, with their gates on EN through 20 kohm and 0.34 pF, so the couplings charge to the
 running level while it forms. The switches are weak at ff_hot, where VG is 0.63 V, so the
-replica follower was widened to hold S1 and S2 at their running level there. The gate bias
-settles in 1.29 ns at ss_cold, 1.19 ns at tt and 1.01 ns at ff_hot.
+replica follower was widened to hold S1 and S2 at their running level there. The switches are
+15u/0.13u, because a switch that fades out with full swing on the gates rectifies it, and at
+20u that pulled the gates down by 1.06 % with fast devices and wcs passives. The gate bias
+settles in 1.49 ns at ss_cold, 1.31 ns at tt and 1.05 ns at ff_hot.
