@@ -5,7 +5,7 @@ CORNER ?= tt
 SAMPLES ?= 200
 JOBS ?= 8
 CROSSINGS := ss_cold ff_hot_low ss_bcs_cold ff_wcs_hot
-BLOCK_BENCHES := mvib_osc varactor_cv follower_gate doubler_only outbuf_gain preamp_loop
+BLOCK_BENCHES := mvib_osc varactor_cv doubler_only outbuf_gain preamp_loop
 
 .PHONY: all tt test layout schematic sweep mismatch crossings clean
 
@@ -38,6 +38,7 @@ mismatch: schematic
 crossings: layout
 	for corner in $(CROSSINGS); do \
 		signoff sim $(LONG) $(BLOCK_BENCHES) --corner $$corner --samples 0 || true; \
+		signoff sim $(LONG) follower_gate --corner $$corner --schematic --samples 0 || true; \
 	done
 
 # drawn cells' schematics with their estimated wire loads, for signoff/schematic.toml

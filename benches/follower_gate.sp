@@ -20,7 +20,10 @@ Vn CN 0 dc {vdd-0.2} sin({vdd-0.2} -0.15 {f0})
 Rp CP D1 258
 Rn CN D2 258
 
-Xfollow VDD 0 NB EN D1 D2 S1 S2 follower
+* the hold replica's drain level, about 0.86 VDD behind its 25 kohm load
+Vdrh DRS 0 {0.86*vdd}
+Rdrh DRS DRH 25k
+Xfollow VDD 0 NB EN D1 D2 S1 S2 DRH follower
 Xdoubler VDD 0 NB EN S1 S2 DOUT doubler
 * buffer input: its 0.19 pF coupling into about 130 ohm at the preamplifier's gate
 Cload DOUT GL 190f

@@ -37,7 +37,7 @@ Rtune TUNE VTUNE 1k
 * device under test
 Xbias AUX 0 ENB VTUNE VCTL vbias
 X1 VDD 0 VCTL NB ENB EN D1 D2 VL VR G3 G4 VL VR mvib
-X1h VDD 0 NB ENB EN VL VR G3 G4 mvib_hold
+X1h VDD 0 NB ENB EN VL VR G3 G4 DRH mvib_hold
 
 * followers into the doubler and buffer as built
 * The followers get their own bias master here. On a shared NB their enable step
@@ -45,7 +45,7 @@ X1h VDD 0 NB ENB EN VL VR G3 G4 mvib_hold
 IbiasF AUX NBF 50u
 XMBF NBF NBF 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 XCBF NBF 0 cap_cmim w=36.5u l=36.5u
-Xfollow AUX 0 NBF EN D1 D2 S1 S2 follower
+Xfollow AUX 0 NBF EN D1 D2 S1 S2 DRH follower
 Xdouble AUX 0 NBF EN S1 S2 DOUT doubler
 Xbuffer AUX 0 NBF EN DOUT OUT outbuf
 Rout AUX OUT 50

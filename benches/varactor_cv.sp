@@ -30,7 +30,7 @@ Rtune TUNE VTUNE 1k
 * device under test
 Xbias VDD 0 ENBT VTUNE VCTL vbias
 X1 VDD 0 VCTL NB ENB EN D1 D2 VL VR G3 G4 VL VR mvib
-X1h VDD 0 NB ENB EN VL VR G3 G4 mvib_hold
+X1h VDD 0 NB ENB EN VL VR G3 G4 DRH mvib_hold
 
 * probe current across the timing nodes
 Iprobe VL VR dc 0 ac 1

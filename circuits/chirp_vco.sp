@@ -18,8 +18,8 @@ XMIN ENB EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 * blocks
 Xtune VDD VSS ENB VTUNE VCTL vbias
 Xcore VDD VSS VCTL NB ENB EN D1 D2 VL VR G3 G4 VL VR mvib
-Xhold VDD VSS NB ENB EN VL VR G3 G4 mvib_hold
-Xfollow VDD VSS NB EN D1 D2 S1 S2 follower
+Xhold VDD VSS NB ENB EN VL VR G3 G4 DR mvib_hold
+Xfollow VDD VSS NB EN D1 D2 S1 S2 DR follower
 Xdouble VDD VSS NB EN S1 S2 DOUT doubler
 Xbuffer VDD VSS NB EN DOUT OUT outbuf
 
@@ -36,4 +36,5 @@ XCw9 S2 VSS cparasitic c=5f
 XCw10 DOUT VSS cparasitic c=5f
 XCw11 OUT VSS cparasitic c=10f
 XCw12 NB VSS cparasitic c=10f
+XCw13 DR VSS cparasitic c=5f
 .ends

@@ -1,5 +1,5 @@
 * Source followers
-.subckt follower VDD VSS NB EN D1 D2 S1 S2
+.subckt follower VDD VSS NB EN D1 D2 S1 S2 DR
 
 * followers
 * 80u/0.13u: gain 0.64 into the couplings at 2.5 GHz (ss_cold). At 160u their input
@@ -31,25 +31,14 @@ XMIN ENF EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMH1 S1 ENF SR VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XMH2 S2 ENF SR VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
-* replica of the core's drain level at 1/200
-* Header, load, switch, lower device and source resistor are scaled from the core. The
-* upper device is at its minimum width and 0.35 um long, which puts the lower device as
-* deep in triode at ss_cold as the core's. DR sits 11 mV above the core's running drain
-* level at ss_cold and 33 mV below it at ff_hot.
-XMRH TR VSS VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XRRL TR DR VSS rsil w=0.5u l=3730u b=0
-XMR1 DR DR HR VSS sg13_lv_nmos w=0.15u l=0.35u
-XMRT HR VDD LR VSS sg13_lv_nmos w=0.15u l=0.13u
-XMR3 LR NB VR VSS sg13_lv_nmos w=0.63u l=0.5u
-XRRS VR VSS VSS rsil w=0.5u l=660u b=0
-
-* replica follower at 1/400
-* 0.45u, wider than its share, puts SR 40 mV above S1's running level at ss_cold and
-* 2 mV below it at ff_hot. A high SR is taken up by the doubler's gate clamp, but the
-* clamp is weak at ff_hot, and a low SR there reached the gates (+0.9 %).
-XMRF VDD DR SR VSS sg13_lv_nmos w=0.45u l=0.13u
+* replica follower at 1/400, from the core replica's drain level DR in mvib_hold
+* DR sits above the core's drain level, because the hold replica's load is set for VL's
+* running mean. 0.2u/0.13u on 0.35u/0.5u puts SR where the followers' own replica did at
+* ff_hot, where the gate clamp is weakest, and 26 mV lower at ss_cold, where that replica
+* held S1 40 mV high.
+XMRF VDD DR SR VSS sg13_lv_nmos w=0.2u l=0.13u
 XMRE SR VDD XR VSS sg13_lv_nmos w=0.15u l=0.13u
-XMRS XR NB VSS VSS sg13_lv_nmos w=0.24u l=0.5u
+XMRS XR NB VSS VSS sg13_lv_nmos w=0.35u l=0.5u
 
 * filtered bias
 * The legs release channel charge onto their gates when EN rises.
@@ -71,5 +60,4 @@ XCw9 NBF VSS cparasitic c=3f
 XCw10 ENF VSS cparasitic c=2f
 XCw11 EL VSS cparasitic c=3f
 XCw12 SR VSS cparasitic c=3f
-XCw13 DR VSS cparasitic c=2f
 .ends follower

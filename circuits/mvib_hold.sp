@@ -1,9 +1,10 @@
 * Multivibrator hold replica and enable compensation
-.subckt mvib_hold VDD VSS NB ENB EN VL VR G3 G4
+.subckt mvib_hold VDD VSS NB ENB EN VL VR G3 G4 DR
 
 * replica half branch at 1/100
 * Header, switch, M3 and source resistor are scaled together, so the replica current
 * follows the branch within 7% at every corner, M3 in triode at ss_cold included.
+* DR, the replica's drain level, also sets the followers' hold level.
 XMHR TOPR VSS VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 * 25 kohm: HOLD sits 27 mV above VL's DC level (tt), the shift that the swing gives
 * VL's mean, so HOLD meets the running mean within 15 mV across the tuning range

@@ -142,18 +142,23 @@ The test command, which CI runs, is
 
     make test
 
-It draws the two cells (`make layout`, which also runs `layout/rules.py` on both), runs pytest,
+It draws the two cells (`make layout`, which also runs `layout/rules.py` on both), writes their
+schematics with estimated wire loads (`make schematic`), runs pytest,
 prints `signoff/pending`, and runs `signoff run` on each configuration in `signoff/`. `.ci/run`
 installs the packages into a virtual environment of its own before it.
 
 Run `make` to simulate the whole circuit at tt, without mismatch, and print its figures (`make
 CORNER=ss_cold` for another corner). The long sweeps are outside CI and record their results in
-`runs/`: `make sweep` runs the spur bench at nine tuning points at each corner, `make mismatch`
-runs 200 mismatch samples of the spur bench at ss_cold, and `make crossings` runs each block's
-shortest bench at the crossings of the ranges (`runs/long.toml`). The block benches
-`mvib_osc`, `follower_gate` and `operating` have no row and are run with `signoff sim
-signoff/chirp.toml BENCH --corner CORNER --samples 0` while sizing (`operating` with
-`--schematic`, because it reads device parameters by name).
+`runs/`: `make sweep` runs the spur bench at nine tuning points at each corner on the extracted
+cells (`runs/sweep.rst`), `make mismatch` runs 200 mismatch samples of the spur bench at ss_cold
+on the schematic with its estimated wire loads (`runs/mismatch.toml`, `runs/mismatch.rst`), and
+`make crossings` runs each block's shortest bench at the crossings of the ranges
+(`runs/long.toml`, `runs/crossings.rst`). `make schematic` writes the drawn cells' schematics
+with their estimated wire loads into `build/schematic/`, for `signoff/schematic.toml` and the
+mismatch sweep. The block benches `mvib_osc`, `follower_gate` and `operating` have no row and
+are run with `signoff sim signoff/chirp.toml BENCH --corner CORNER --samples 0` while sizing
+(`follower_gate` and `operating` with `--schematic`, because they read device parameters by
+name).
 
 ## CPU time
 
