@@ -8,7 +8,7 @@ operating point with EN low?
 At ff_hot the current in that window was still falling, because S1 and S2 follow the core's
 drains down for tens of nanoseconds, and the operating point with EN low drew more. The
 ``enable`` bench now reads the current before the first enable, where the run starts from the DC
-solution with EN low (commit 7f0b7d3). The figures are from ``signoff sim signoff/chirp.toml
+solution with EN low (commit def2caf). The figures are from ``signoff sim signoff/chirp.toml
 enable --corner tt,ss_cold,ff_hot --samples 0``, mvib and quad extracted.
 
 .. list-table:: Disabled supply current (uA)
