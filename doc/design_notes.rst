@@ -411,3 +411,27 @@ mostly of rppd, which moves 8% at the corners against up to 29% for rsil, held i
 schematic, but it is not used, because the oscillator is built with rsil resistors
 (``runs/crossing_chain_attempts.rst``). The row ``chain_f0_gain_crossing`` is listed.
 
+Quad gate bias at ss_cold on the extracted cells
+------------------------------------------------
+
+On the extracted cells the quad's gate bias took 2.20 ns to settle at ss_cold against 2 ns. The
+couplings carried onto the gates both the held level's offset from the followers' running level
+(+14 mV at ss_cold, -23 mV at ff_hot) and the followers' slow rise as the core's swing settles,
+and the bias resistors remove either with a 2 ns time constant. PMOS switches across the bias
+resistors now stay on for the first few nanoseconds after EN, with their gates on EN through
+20 kohm and 0.34 pF, so the couplings charge to the running level while it forms. The switches
+are weak at ff_hot, where VG is 0.63 V, so the followers' hold level must be right there. They
+are 15u/0.13u, because a switch that fades out with full swing on its channel rectifies it, and
+at 20u that pulled the gates down by 1.06% with fast devices and wcs passives
+(``runs/gate_settling_attempts.rst``).
+
+Disabled current read before the circuit settled
+------------------------------------------------
+
+``disabled_current`` read the supply 24 to 30 ns after EN falls, where S1 and S2 still follow the
+core's drains down, and gave 19.4 uA at ff_hot against 21.9 uA at the DC operating point with EN
+low. The bench now reads the operating point. Most of the current was two replicas of the core's
+half branch, one for the core's hold and one for the followers'. The followers now take the
+drain level from the core's hold replica, and the disabled current is 18.0 uA at ff_hot
+(``runs/disabled_current.rst``).
+

@@ -191,7 +191,9 @@ from their extraction.
      - A sliding one-period average, its last crossing of 1% interpolated between 5 ps points.
        The measure was proved on a synthetic node that settles with 1 ns: it read 3.074 ns
        against 3.074 ns computed.
-     - Row ``quad_gate_settling``: 1.13, 2.20 and 0.93 ns, missed at ss_cold on the extracted cells and listed in ``signoff/pending``.
+     - Row ``quad_gate_settling``: 1.09, 1.09 and 1.04 ns on the extracted cells, after a gate
+       clamp at enable and one hold replica (``runs/gate_settling_attempts.rst``,
+       ``runs/disabled_current.rst``).
    * - F5
      - ``doubler_spur`` could not fail: ideal sines drove a quad without mismatch.
      - serious
@@ -288,8 +290,8 @@ from their extraction.
      - The follower legs are switched under a replica hold, and the quad's gate bias comes from
        an always-on replica stack behind 40 pF. ``enable`` prints the settling of the
        followers' common mode and of O1, which lies inside the start-up budget.
-     - Row ``quad_gate_settling`` (1.13, 2.20 and 0.93 ns, missed at ss_cold on the extracted cells and listed in ``signoff/pending``); ``enable`` prints ``scm_settle_ns`` and
-       ``o1_settle_ns`` (O1 1.65, 2.35 and 1.24 ns, the followers' common mode 2.39, 3.64 and 2.07 ns); rows ``startup`` and ``startup_mc``.
+     - Row ``quad_gate_settling`` (1.09, 1.09 and 1.04 ns on the extracted cells); ``enable`` prints ``scm_settle_ns`` and
+       ``o1_settle_ns`` (O1 1.64, 2.36 and 1.24 ns, the followers' common mode 2.60, 4.09 and 2.09 ns); rows ``startup`` and ``startup_mc``.
    * - E5
      - A seed source running while EN is low charges the disabled core and shortens the
        measured start-up.
