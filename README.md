@@ -31,9 +31,9 @@ the kit's sg13_lv MOS, rsil resistors and cmim capacitors.
 | `chirp_vco` | `circuits/chirp_vco.sp` | bias master, EN inverter, block instances | schematic |
 | `vbias` | `circuits/vbias.sp` | rsil divider and RC filter from VTUNE to VCTL | schematic |
 | `mvib` | `circuits/mvib.sp`, `layout/mvib.py` | multivibrator with its floating MOS varactor | drawn |
-| `mvib_hold` | `circuits/mvib_hold.sp` | hold replica and enable compensation of the core | schematic |
-| `follower` | `circuits/follower.sp` | two source followers with switched mirror legs under a replica hold | schematic |
-| `doubler` | `circuits/doubler.sp` | couplings, gate bias, tail bias and load around `quad` | schematic |
+| `mvib_hold` | `circuits/mvib_hold.sp` | replica of the core's half branch, which holds VL, VR and the followers while EN is low, and enable compensation | schematic |
+| `follower` | `circuits/follower.sp` | two source followers with switched mirror legs, held from the core's replica | schematic |
+| `doubler` | `circuits/doubler.sp` | couplings, gate bias with its clamp at enable, and load around `quad` | schematic |
 | `quad` | `circuits/quad.sp`, `layout/quad.py` | unbalanced quad (K:1:K:1) and its two tails, common-centroid | drawn |
 | `outbuf` | `circuits/outbuf.sp` | cascode preamplifier with shunt feedback, open-drain cascode | schematic |
 
@@ -128,7 +128,7 @@ failing item is listed in `signoff/pending`, which CI prints, with its best figu
 | `signoff/chirp.toml` | models | every locked row and the project's own rows, with `mvib` and `quad` extracted |
 | `signoff/mvib.toml` | analog | DRC, LVS and the core's tuning ratio on its extraction |
 | `signoff/quad.toml` | analog | DRC, LVS and the doubler's spur on the extracted quad, and the layout fault |
-| `signoff/schematic.toml` | models | the schematic with estimated wire loads: band at tt, quad matching, varactor ratio, and the output chain at the ff_wcs_hot crossing |
+| `signoff/schematic.toml` | models | the schematic with estimated wire loads: band at tt, quad matching, the varactor's ratio, and the output chain at the ff_wcs_hot crossing |
 
 ## Running
 
