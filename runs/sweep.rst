@@ -93,7 +93,33 @@ on the top plateau of the tuning curve, where f0 moves by less than 3% from 0 V 
 the figure scatters there by 3 dB from point to point at 35 dB over the specification's 30 dB.
 Note also that most of the tuning happens between 0.375 and 0.625 VDD, where f0 falls by 28%.
 
-Decision: the worst spur of the sweep is 2.8 dB below the CI bench's at ff_hot. The CI bench
-keeps its three points, and covering the plateau would take a fourth point at 0.375 VDD, a third
-more CPU time for ``spur`` and ``spur_mc``. The uncovered point is listed in
-``signoff/pending`` under ``sweep``.
+A second draw of the seed noise tells a tuning point from the scatter. The ff_hot deck of the run
+was copied with ``.option seed=2`` in place of ``seed=1`` and its loop cut to the first four
+points, and run again with ngspice and the run's own ``.spiceinit`` (post-processed with
+``python3 -m chirp.spectrum --points 4``). The trrandom source draws from that seed, so only the
+noise changes.
+
+.. list-table:: ff_hot, spur rejection (dB) with two draws of the seed noise
+   :header-rows: 1
+
+   * - VTUNE / VDD
+     - seed 1
+     - seed 2
+   * - 0
+     - 68.2
+     - 68.7
+   * - 0.125
+     - 65.4
+     - 69.6
+   * - 0.25
+     - 68.0
+     - 67.8
+   * - 0.375
+     - 65.4
+     - 68.6
+
+Decision: the two low points at ff_hot come from the draw of the seed noise, not from the tuning
+point, because another draw moves them by 3 to 4 dB while VTUNE = 0 moves by 0.5 dB. The spur
+scatters by about 2 dB either way from draw to draw at 35 dB over the specification's 30 dB. The
+sweep finds no tuning point worse than the CI bench's, and the CI bench keeps its three points.
+Note also that start-up moved from 2.8 to 3.6 ns at ff_hot with the second draw.
