@@ -398,7 +398,8 @@ bench puts on the gates the pairs work in their square-law range, where f0 over 
 times the offset over the gate amplitude (0.041 per mV), and the error budget's quad share had
 taken 40% of that. Neither the quad's area, its length split nor its tail current moved three
 sigma by more than 0.6 dB before the gate amplitude dropped. A fix needs a larger gate amplitude
-(``runs/doubler_mc_attempts.rst``), and the row is listed.
+(``runs/doubler_mc_attempts.rst``). After a later change moved the fixed seeds' draws, every
+sample of the CI run holds 26.96 dB or more, but the spread is unchanged.
 
 Output chain at fast devices with worst-case passives
 -----------------------------------------------------

@@ -183,3 +183,13 @@ times the offset over the gate amplitude (0.041 per mV). The error budget's quad
 2f0 for 0.75 mV) is 40% of what the bench gives for that offset (0.031). Neither the quad's area, its length split nor its tail current
 moves three sigma by more than 0.6 dB before the gate amplitude drops. A fix needs a larger gate
 amplitude or a spur bound that follows the square law (``runs/doubler_mc_attempts.rst``).
+
+Later draws
+-----------
+
+The followers' replica of the core was removed on commit 22cb718 (``runs/disabled_current.rst``),
+which changed the device order, so the 20 fixed seeds now draw other mismatch samples. In the CI
+run of commit a2f822f (``signoff run signoff/chirp.toml``, quad extracted) every sample holds
+26.96 dB or more (sample 20 the lowest), and ``doubler_spur_mc`` is met. The quad and its drive
+are as before, so the analysis above still holds: three sigma of the spur is about 21.5 dB at
+this drive, and a draw like the former sample 12 would miss 26 dB again.
