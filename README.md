@@ -49,55 +49,66 @@ applies to it.
 
 ## Results
 
-The figures below come from one `signoff run signoff/chirp.toml` of commit b7c411a (whose circuits differ from the final commit in comments only), in which
-`mvib` and `quad` are simulated from signoff's extraction of their layout and every other block
-from its schematic with the kit's `cparasitic` wire loads. The mismatch rows use 20 fixed-seed
-samples at ss_cold. The rows that are missed stand in `signoff/pending` with their reason.
+The figures below come from the CI run of commit a2f822f (`signoff run signoff/chirp.toml` in a
+clean clone), whose circuits are those of the final commit. In it `mvib` and `quad` are simulated
+from signoff's extraction of their layout and every other block from its schematic with the
+kit's `cparasitic` wire loads. The mismatch rows use 20 fixed-seed samples at ss_cold. The rows
+that are missed stand in `signoff/pending` with their reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| band_low (GHz) | at most 3.4, tt | 3.168 | | | met |
-| band_high (GHz) | at least 4.5, tt | 4.736 | | | met |
+| band_low (GHz) | at most 3.4, tt | 3.167 | | | met |
+| band_high (GHz) | at least 4.5, tt | 4.733 | | | met |
 | tuning_ratio | at least 1.18 | 1.495 | 1.455 | 1.505 | met |
-| function_tt (GHz, VTUNE = VDD/2) | 3.4 to 4.5, tt | 3.892 | | | met |
+| function_tt (GHz, VTUNE = VDD/2) | 3.4 to 4.5, tt | 3.890 | | | met |
 | function (doubling) | 1.98 to 2.02 | 2.000 | 2.000 | 2.000 | met |
-| spur (dB) | at least 30 | 68.2 | 69.2 | 68.2 | met |
-| spur_mc (dB, 20 samples) | at least 24 | | 28.1 to 50.1 | | met |
+| spur (dB) | at least 30 | 68.6 | 69.3 | 67.2 | met |
+| spur_mc (dB, 20 samples) | at least 24 | | 30.6 to 57.0 | | met |
 | startup (ns) | at most 20 | 2.54 | 3.96 | 2.80 | met |
-| startup_mc (ns, 20 samples) | at most 20 | | 2.63 to 3.98 | | met |
-| pout (dBm) | at least -15 | -24.3 | -28.1 | -26.0 | missed |
-| power (mW) | at most 15, tt | 14.70 | | | met |
+| startup_mc (ns, 20 samples) | at most 20 | | 3.07 to 3.94 | | met |
+| pout (dBm) | at least -15 | -24.4 | -28.2 | -26.1 | missed |
+| power (mW) | at most 15, tt | 14.69 | | | met |
 | preamp_stability (deg) | at least 45 | 115.1 | 119.1 | 115.2 | met |
 | model_agreement (%) | at most 3 | | | | not built (model) |
 | phase_noise (dBc/Hz, stretch) | at most -70 | | | | not built (model) |
-| pushing (MHz/V, stretch) | at most 300 | 5869 | 6029 | 5903 | missed (stretch) |
+| pushing (MHz/V, stretch) | at most 300 | 5865 | 6021 | 5899 | missed (stretch) |
 
 The project's own rows:
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| spur_systematic (dB, no mismatch) | at least 45 | 68.2 | 69.2 | 68.2 | met |
-| bias_settling (%, NB's largest deviation) | at most 1 | 0.43 | 0.65 | 0.43 | met |
-| quad_gate_settling (ns) | at most 2 | 1.13 | 2.20 | 0.93 | missed at ss_cold |
-| frequency_settling (%) | at most 0.3 | 0.048 | 0.019 | 0.048 | met |
+| spur_systematic (dB, no mismatch) | at least 45 | 68.6 | 69.3 | 67.2 | met |
+| bias_settling (%, NB's largest deviation) | at most 1 | 0.43 | 0.65 | 0.42 | met |
+| quad_gate_settling (ns) | at most 2 | 1.09 | 1.09 | 1.04 | met |
+| frequency_settling (%) | at most 0.3 | 0.047 | 0.024 | 0.056 | met |
 | ibias_pin_disabled (V) | at most 1 | 0.48 | 0.54 | 0.43 | met |
-| disabled_current (uA) | at most 20 | 15.1 | 11.6 | 19.0 | met |
-| restart (ns) | at most 20 | 2.91 | 2.60 | 3.14 | met |
+| disabled_current (uA, DC with EN low) | at most 20 | 14.2 | 10.8 | 18.0 | met |
+| restart (ns) | at most 20 | 2.91 | 2.61 | 3.58 | met |
 | seed_rms (rms over sigma) | 0.9 to 1.1 | 0.997 | 0.997 | 0.997 | met |
 | seed_mean (mean over sigma) | at most 0.1 | 0.017 | 0.017 | 0.017 | met |
 | seed_before_enable (uA) | at most 0.001 | 0 | 0 | 0 | met |
 | rsil_noise (K) | at least 200 | 300 | 253 | 343 | met |
-| quad_input (mV, top of the band) | at least 150, ss_cold | | 161.1 | | met |
+| quad_input (mV, top of the band) | at least 150, ss_cold | | 160.3 | | met |
 | preamp_f0_gain (dB) | at most 0 | -2.37 | -1.84 | -2.65 | met |
 | chain_f0_gain (dB) | at most 0 | -0.37 | -0.06 | -0.57 | met |
-| varactor_ratio | at least 2.6 | 2.35 | 2.30 | 2.40 | missed (extracted node) |
+| varactor_ratio | at least 2.6 | 2.35 | 2.30 | 2.40 | missed (extraction's junctions) |
 | varactor_step (V) | 0.15 to 0.95 | 0.68 | 0.59 | 0.78 | met |
-| doubler_spur (dB) | at least 45 | 66.9 | 64.1 | 71.7 | met |
-| doubler_spur_mc (dB, 20 samples) | at least 26 | | 19.2 to 51.9 | | missed, 1 of 20 under |
-| band_low_schematic (GHz, `schematic.toml`) | at most 3.3, tt | 3.341 | | | missed |
-| band_high_schematic (GHz, `schematic.toml`) | at least 5.2, tt | 5.764 | | | met |
-| tail_mismatch (%, sigma, `schematic.toml`) | at most 0.5 | | 0.32 | | met |
-| quad_offset (mV, sigma, `schematic.toml`) | at most 0.75 | | 0.70 | | met |
+| doubler_spur (dB) | at least 45 | 66.7 | 63.9 | 71.6 | met |
+| doubler_spur_mc (dB, 20 samples) | at least 26 | | 26.96 to 53.8 | | met |
+
+The rows of `signoff/schematic.toml` judge the schematic with its estimated wire loads. Their
+figures below come from `signoff run signoff/schematic.toml` on commit 4ab7c97 (band, matching,
+varactor and crossing rows, whose circuits differ from the final commit in the followers' hold
+replica only, which draws no current from these benches' signal paths).
+
+| Row | Limit | tt | ss_cold | ff_hot | ff_wcs_hot | Status |
+|---|---|---|---|---|---|---|
+| band_low_schematic (GHz) | at most 3.3, tt | 3.252 | | | | met |
+| band_high_schematic (GHz) | at least 5.2, tt | 5.307 | | | | met |
+| tail_mismatch (%, sigma) | at most 0.5 | | 0.32 | | | met |
+| quad_offset (mV, sigma) | at most 0.75 | | 0.70 | | | met |
+| varactor_ratio_schematic | at least 2.6 | | 2.79 | | | met, 2.79 to 2.94 |
+| chain_f0_gain_crossing (dB) | at most 0 | | | | +0.58 | missed |
 
 The band before and after extraction at tt (`runs/band_extraction.rst`):
 
