@@ -33,9 +33,8 @@ XMH2 S2 ENF SR VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 * replica follower at 1/400, from the core replica's drain level DR in mvib_hold
 * DR sits above the core's drain level, because the hold replica's load is set for VL's
-* running mean. 0.2u/0.13u on 0.35u/0.5u puts SR where the followers' own replica did at
-* ff_hot, where the gate clamp is weakest, and 26 mV lower at ss_cold, where that replica
-* held S1 40 mV high.
+* running mean. 0.2u/0.13u on 0.35u/0.5u: SR within 3 mV of S1's running level at ff_hot,
+* where the doubler's gate clamp is weakest, and about 14 mV above it at ss_cold.
 XMRF VDD DR SR VSS sg13_lv_nmos w=0.2u l=0.13u
 XMRE SR VDD XR VSS sg13_lv_nmos w=0.15u l=0.13u
 XMRS XR NB VSS VSS sg13_lv_nmos w=0.35u l=0.5u
