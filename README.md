@@ -50,7 +50,8 @@ applies to it.
 ## Results
 
 The figures below come from the CI run of commit a2f822f (`signoff run signoff/chirp.toml` in a
-clean clone), whose circuits are those of the final commit. In it `mvib` and `quad` are simulated
+clean clone), whose circuits are those of the final commit. The final CI run (commit 5daea48)
+gave every figure again to the digit. In it `mvib` and `quad` are simulated
 from signoff's extraction of their layout and every other block from its schematic with the
 kit's `cparasitic` wire loads. The mismatch rows use 20 fixed-seed samples at ss_cold. The rows
 that are missed stand in `signoff/pending` with their reason.
@@ -97,25 +98,25 @@ The project's own rows:
 | doubler_spur_mc (dB, 20 samples) | at least 26 | | 26.96 to 53.8 | | met |
 
 The rows of `signoff/schematic.toml` judge the schematic with its estimated wire loads. Their
-figures below come from `signoff run signoff/schematic.toml` on commit 4ab7c97 (band, matching,
-varactor and crossing rows, whose circuits differ from the final commit in the followers' hold
-replica only, which draws no current from these benches' signal paths).
+figures come from the final CI run (commit 5daea48, a clean clone with an empty HOME), which
+also gave SIGNOFF OPEN on `signoff/chirp.toml` with the figures above, and SIGNOFF PASS on
+`signoff/mvib.toml` and `signoff/quad.toml`.
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_wcs_hot | Status |
 |---|---|---|---|---|---|---|
-| band_low_schematic (GHz) | at most 3.3, tt | 3.252 | | | | met |
-| band_high_schematic (GHz) | at least 5.2, tt | 5.307 | | | | met |
+| band_low_schematic (GHz) | at most 3.3, tt | 3.250 | | | | met |
+| band_high_schematic (GHz) | at least 5.2, tt | 5.304 | | | | met |
 | tail_mismatch (%, sigma) | at most 0.5 | | 0.32 | | | met |
 | quad_offset (mV, sigma) | at most 0.75 | | 0.70 | | | met |
-| varactor_ratio_schematic | at least 2.6 | | 2.79 | | | met, 2.79 to 2.94 |
+| varactor_ratio_schematic | at least 2.6 | 2.86 | 2.79 | 2.94 | | met |
 | chain_f0_gain_crossing (dB) | at most 0 | | | | +0.58 | missed |
 
 The band before and after extraction at tt (`runs/band_extraction.rst`):
 
 | Netlist | fmin (GHz) | fmax (GHz) | centre (GHz) |
 |---|---|---|---|
-| schematic with estimated wire loads (`signoff/schematic.toml`) | 3.252 | 5.307 | 4.279 |
-| extracted `mvib` and `quad` (`signoff/chirp.toml`) | 3.168 | 4.736 | 3.952 |
+| schematic with estimated wire loads (`signoff/schematic.toml`) | 3.250 | 5.304 | 4.277 |
+| extracted `mvib` and `quad` (`signoff/chirp.toml`) | 3.167 | 4.733 | 3.950 |
 
 Note that signoff's extraction counts the varactor's junctions about twice
 (`runs/varactor_junctions.rst`), so the extracted core runs about 8% slow at the top of the band.
@@ -173,26 +174,27 @@ name).
 
 ## CPU time
 
-Run time of each bench in the `signoff run signoff/chirp.toml` of the results above, on this
+Run time of each bench in the final CI run (commit 5daea48) of `signoff/chirp.toml`, at tt (`amplitude` at ss_cold), on this
 machine's 8 cores with eight runs at a time, one ngspice thread a run. Each run keeps one core
 busy, so this is close to its CPU time. The drawn cells are simulated finger by finger from the
 extraction, which makes a whole-circuit run about ten times slower than on the schematic.
 
 | Bench | Runs | Time of one run (s) |
 |---|---|---|
-| `tune` | 7 VTUNE points, 24 ns each | 958 |
-| `spur` | 3 VTUNE points, 45 ns each | 806 |
-| `amplitude` | 3 VTUNE points, 45 ns each (ss_cold) | 544 |
-| `enable` | EN 1-0-1, 105 ns | 412 |
-| `pushing` | VDD -60 and +60 mV, 24 ns each | 225 |
-| `seed_noise` | .noise and one 45 ns transient | 183 |
-| `doubler_only` | 20, 150 and 200 mV | 87 |
+| `tune` | 7 VTUNE points, 24 ns each | 746 |
+| `spur` | 3 VTUNE points, 45 ns each | 605 |
+| `amplitude` | 3 VTUNE points, 45 ns each (ss_cold) | 591 |
+| `enable` | EN 1-0-1, 105 ns | 552 |
+| `pushing` | VDD -60 and +60 mV, 24 ns each | 252 |
+| `seed_noise` | .noise and one 45 ns transient | 237 |
+| `doubler_only` | 20, 150 and 200 mV | 138 |
 | `varactor_cv` | C-V sweep | 4 |
 | `outbuf_gain` | AC sweep | 1 |
 | `preamp_loop` | two AC sweeps | under 1 |
 
-The whole `signoff run signoff/chirp.toml` took 53 minutes on 8 cores, and CI with the three
-other configurations and the layout about 65 minutes, over its aim of 30 minutes. The 20 `spur` samples are most of it.
+In that run the rows of `signoff/chirp.toml` took 51 minutes on 8 cores, and the whole CI, with
+the set-up, the layout and the three other configurations, 59 minutes, over its aim of 30
+minutes. The 20 `spur` samples are most of it.
 
 ## Documents
 
