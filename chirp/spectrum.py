@@ -17,7 +17,7 @@ class RecordError(Exception):
     """A record that can't be measured."""
 
 
-def read_record(path):
+def read_record(path, scale="time"):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     if not os.path.isfile(path):
         raise RecordError(f"{path}: missing")
@@ -27,8 +27,8 @@ def read_record(path):
         raise RecordError(f"{path}: empty")
 
     names = lines[0].split()
-    if not names or names[0] != "time":
-        raise RecordError(f"{path}: no header line starting with 'time'")
+    if not names or names[0] != scale:
+        raise RecordError(f"{path}: no header line starting with '{scale}'")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
@@ -42,9 +42,8 @@ def read_record(path):
     if not np.all(np.isfinite(data)):
         raise RecordError(f"{path}: holds nan or inf")
 
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise RecordError(f"{path}: time does not increase")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise RecordError(f"{path}: {scale} does not increase")
     return {name: data[:, column] for column, name in enumerate(names)}
 
 

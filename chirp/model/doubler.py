@@ -1,0 +1,5 @@
+"""doubler"""
+
+
+def run(corner):
+    raise NotImplementedError

@@ -1,0 +1,5 @@
+"""frequency"""
+
+
+def run(corner):
+    raise NotImplementedError

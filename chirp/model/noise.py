@@ -1,0 +1,5 @@
+"""noise"""
+
+
+def run(corner):
+    raise NotImplementedError
