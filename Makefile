@@ -7,7 +7,7 @@ JOBS ?= 8
 CROSSINGS := ss_cold ff_hot_low ss_bcs_cold ff_wcs_hot
 BLOCK_BENCHES := mvib_osc varactor_cv doubler_only outbuf_gain preamp_loop
 
-.PHONY: all tt test layout schematic sweep mismatch crossings clean
+.PHONY: all tt test layout schematic sweep mismatch crossings datasheet clean
 
 all: tt
 
@@ -16,15 +16,30 @@ tt:
 	signoff sim $(CONFIG) tune spur pushing enable preamp_loop outbuf_gain --corner $(CORNER) --samples 0
 
 # the README's test command
+# The long configuration takes every core. The others run beside it on two cores, one after
+# another, and their logs are printed when it ends.
+OTHER_CONFIGS = $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+
 test: layout schematic
 	python3 -m pytest -q tests
 	@echo "== signoff/pending"
 	@cat signoff/pending
-	@for config in signoff/*.toml; do \
-		case $$config in *.limits.toml) continue ;; esac; \
+	@mkdir -p build/logs
+	@status=0; \
+	( for config in $(OTHER_CONFIGS); do \
+		log=build/logs/$$(basename $$config .toml).log; \
+		signoff run $$config -j 2 > $$log 2>&1; echo $$? > $$log.status; \
+	done ) & others=$$!; \
+	echo "== signoff run $(CONFIG)"; \
+	signoff run $(CONFIG) -j $(JOBS) || status=1; \
+	wait $$others; \
+	for config in $(OTHER_CONFIGS); do \
+		log=build/logs/$$(basename $$config .toml).log; \
 		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		cat $$log; \
+		[ "$$(cat $$log.status 2>/dev/null)" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 # nine tuning points of the spur bench at each corner, outside CI
 sweep: layout
@@ -40,6 +55,11 @@ crossings: layout
 		signoff sim $(LONG) $(BLOCK_BENCHES) --corner $$corner --samples 0 || true; \
 		signoff sim $(LONG) follower_gate --corner $$corner --schematic --samples 0 || true; \
 	done
+
+# datasheet, its plots and the README's results from the records of one sign-off run
+RUN ?= build/signoff
+datasheet:
+	python3 doc/datasheet.py --run $(RUN) $(if $(LABEL),--label "$(LABEL)")
 
 # drawn cells' schematics with their estimated wire loads, for signoff/schematic.toml
 schematic: build/schematic/mvib.sp build/schematic/quad.sp

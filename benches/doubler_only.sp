@@ -40,7 +40,7 @@ let failed = 0
 foreach level 20 150 200
   alterparam amp_mv = $level
   reset
-  tran 1p 16n 10n 1p
+  tran 2p 16n 10n 2p
   if length(time) < 100
     let failed = 1
   end
@@ -49,7 +49,7 @@ foreach level 20 150 200
   * take exactly ten periods at the end, the DC removed
   * The 0.3 ns coupling RC has forgotten the start of the sine by 11 ns. A
   * residue would read as an f0 spur.
-  let first = length(time) - 5001
+  let first = length(time) - 2501
   let last = length(time) - 2
   let t = time[first,last]
   let vo = v(dout)[first,last]

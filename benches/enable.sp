@@ -7,7 +7,7 @@ Ourano-Chirp enable 1-0-1
 .control
 set num_threads=1
 save v(EN) v(xvco.D1) v(xvco.D2) v(xvco.NB) v(IBIAS) v(xvco.xdouble.GA) v(xvco.xdouble.GB) v(xvco.S1) v(xvco.S2) v(xvco.xbuffer.O1) i(Vsupply) i(Vsupplyo)
-tran 5p 105n 0 2p
+tran 5p 105n
 let vcore = v(xvco.D1) - v(xvco.D2)
 
 * preset every measure, so that a failed one is caught

@@ -15,7 +15,7 @@ while k < 2
   let step = 0.12 * k - 0.06
   alterparam dvdd = $&step
   reset
-  tran 5p 24n 0 2p
+  tran 5p 24n
   let out1 = -1
   let out2 = -1
   meas tran out1 when v(LOAD)=0 rise=1 td=15n

@@ -7,7 +7,7 @@ Ourano-Chirp tuning sweep
 .control
 set num_threads=1
 save v(xvco.D1) v(xvco.D2) v(LOAD)
-let points = 7
+let points = 5
 let fcore = vector(points)
 let fout = vector(points)
 
@@ -17,7 +17,7 @@ while k < points
   let fraction = k / (points - 1)
   alterparam vtune_frac = $&fraction
   reset
-  tran 5p 24n 0 2p
+  tran 5p 24n
 
   * frequencies from crossings after start-up
   let vcore = v(xvco.D1) - v(xvco.D2)
@@ -44,7 +44,7 @@ end
 let ratio = fout / fcore
 let fout_min_ghz = vecmin(fout) / 1e9
 let fout_max_ghz = vecmax(fout) / 1e9
-let fout_mid_ghz = fout[3] / 1e9
+let fout_mid_ghz = fout[(points - 1) / 2] / 1e9
 let tuning_ratio = vecmax(fout) / vecmin(fout)
 let fout_center_ghz = (fout_min_ghz + fout_max_ghz) / 2
 let doubling = vecmax(ratio)

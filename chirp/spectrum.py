@@ -108,14 +108,14 @@ def power_dbm(amplitude, load=LOAD_OHM):
     return 10.0 * math.log10(amplitude ** 2 / (2.0 * load) / 1e-3)
 
 
-def startup_time(time, value, enable, final_start, frequency):
-    """Time from enable until the 2f0 amplitude last rose through 90% of its final value.
+def envelope(time, value, enable, frequency):
+    """2f0 amplitude in each f0 period after enable, with the period's start times.
 
-    Each period of f0 after enable is fitted by least squares with an offset, a slope and the
-    f0, 2f0 and 3f0 tones, and the 2f0 amplitude is taken from the fit. The offset and slope
-    absorb the bias-tee's settling after enable, which is larger than the tone itself, and the
-    f0 and 3f0 terms keep a mismatch spur from beating against 2f0. Peak picking doesn't serve:
-    a strong 4f0 term puts a second, lower peak in every period.
+    Each period is fitted by least squares with an offset, a slope and the f0, 2f0 and 3f0
+    tones, and the 2f0 amplitude is taken from the fit. The offset and slope absorb the
+    bias-tee's settling after enable, which is larger than the tone itself, and the f0 and 3f0
+    terms keep a mismatch spur from beating against 2f0. Peak picking doesn't serve: a strong
+    4f0 term puts a second, lower peak in every period.
     """
     period = 1.0 / frequency
     count = int((time[-1] - enable) / period)
@@ -131,7 +131,12 @@ def startup_time(time, value, enable, final_start, frequency):
     starts = enable + period * np.arange(count)
     sampled = np.interp(starts[:, None] + period * local[None, :], time, value)
     coefficients = np.linalg.lstsq(basis, sampled.T, rcond=None)[0]
-    amplitude = np.hypot(coefficients[4], coefficients[5])
+    return starts, np.hypot(coefficients[4], coefficients[5])
+
+
+def startup_time(time, value, enable, final_start, frequency):
+    """Time from enable until the 2f0 amplitude last rose through 90% of its final value."""
+    starts, amplitude = envelope(time, value, enable, frequency)
     final = np.median(amplitude[starts >= final_start])
     if not final > 0:
         raise RecordError("no swing in the final window")
