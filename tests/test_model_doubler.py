@@ -175,3 +175,19 @@ def test_harmonics_refuse_bad_amplitude(amplitude):
 def test_spur_needs_a_second_harmonic():
     with pytest.raises(ModelError):
         doubler.spur_db({1: 1e-6, 2: 0.0, 3: 1e-7})
+
+
+def test_output_chain_carries_each_harmonic_at_its_own_frequency():
+    levels = {1: 0.01, 2: 1.0, 3: 0.001}
+    frequency = np.linspace(1e9, 8e9, 71)
+    flat = np.ones_like(frequency, dtype=complex)
+    assert doubler.spur_at_output(levels, frequency, flat, 2e9) == pytest.approx(40.0, abs=1e-9)
+
+    # twice the gain at f0 costs 6.02 dB, twice at 2f0 gains it
+    tilted = np.where(frequency < 3e9, 2.0, 1.0).astype(complex)
+    assert doubler.spur_at_output(levels, frequency, tilted, 2e9) == pytest.approx(40.0 - 6.0206, abs=1e-3)
+    raised = np.where((frequency > 3e9) & (frequency < 5e9), 2.0, 1.0).astype(complex)
+    assert doubler.spur_at_output(levels, frequency, raised, 2e9) == pytest.approx(40.0 + 6.0206, abs=1e-3)
+
+    # the phase of the gain does not count
+    assert doubler.spur_at_output(levels, frequency, -1j * tilted, 2e9) == pytest.approx(40.0 - 6.0206, abs=1e-3)

@@ -26,6 +26,9 @@ DRIVE_MV = 150.0
 AMPLITUDES_MV = np.arange(50.0, 251.0, 10.0)
 SAMPLES = 256
 
+# core frequencies across the band, for the output chain
+BAND_F0 = np.linspace(1.6e9, 2.4e9, 17)
+
 
 def thermal_voltage(temp_c):
     return BOLTZMANN * (temp_c + 273.15) / CHARGE
@@ -221,6 +224,23 @@ def gate_amplitude(corner):
     return 1e-3 * DRIVE_MV * gain
 
 
+def chain_gain(corner):
+    """Complex current gain from the quad's output to the 50 ohm load, against frequency."""
+    path = os.path.join(corner.folder, "doubler_chain.txt")
+    if os.path.exists(path):
+        os.remove(path)
+    spice.simulate(corner, "doubler_chain.sp", expect=("chain_points",))
+    data = spice.table(corner, "doubler_chain.txt", "frequency")
+    return data["frequency"], data["gain_real"] + 1j * data["gain_imag"]
+
+
+def spur_at_output(levels, frequency, gain, f_0):
+    """Spur at the load for a core frequency f_0, the quad's harmonics carried by the chain."""
+    at = {order: abs(np.interp(order * f_0, frequency, gain.real)
+                     + 1j * np.interp(order * f_0, frequency, gain.imag)) for order in (1, 2, 3)}
+    return spur_db({order: abs(levels[order]) * at[order] for order in (1, 2, 3)})
+
+
 def write_csv(corner, filename, header, rows):
     with open(os.path.join(corner.folder, filename), "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -279,13 +299,23 @@ def run(corner):
               [(index, 1e3 * offset, 1e3 * common, tail, spur)
                for index, (offset, common, tail, spur) in enumerate(draws, start=1)])
 
+    # the same draws at the load, worst over the band's core frequencies
+    print("doubler: output chain", flush=True)
+    frequency, gain = chain_gain(corner)
+    if frequency[0] > BAND_F0[0] or frequency[-1] < 3 * BAND_F0[-1]:
+        raise SimulationError("doubler_chain: sweep does not cover f0 to 3f0")
+    output = []
+    for offset, common, tail, _ in draws:
+        drawn = harmonics(law.varied(offset, common, tail), amplitude)
+        output.append(min(spur_at_output(drawn, frequency, gain, f_0) for f_0 in BAND_F0))
+
     return {
         "doubler_gate_mv": 1e3 * amplitude,
         "doubler_n": law.n,
         "doubler_tail_ua": 0.5e6 * (law.I_1 + law.I_2),
         "doubler_2f0_ua": 1e6 * abs(levels[2]),
-        "doubler_spur_nominal_db": spur_db(levels),
         "doubler_spur_worst_db": min(row[3] for row in draws),
+        "doubler_spur_out_worst_db": min(output),
         "doubler_spur_sigma_offset_mv": 1e3 * sigma_offset,
         "doubler_tail_mismatch_pct": sigma_tail,
     }
