@@ -12,7 +12,8 @@ the output chain's simulated current gain, so it sees the same slip.
 
 Runs: ``signoff sim`` of ``outbuf_gain`` at tt, ss_cold and ff_hot, and of the model's doubler
 part at tt, each with a copy of the configuration whose ``outbuf`` cell is the patched file
-(extracted ``quad``).
+(extracted ``quad``). The figures without the fault at ss_cold and ff_hot are from the CI run of
+commit a2f822f, whose buffer is the same.
 
 .. list-table::
    :header-rows: 1
@@ -21,10 +22,10 @@ part at tt, each with a copy of the configuration whose ``outbuf`` cell is the p
      - Without the fault
      - With the fault
    * - ``preamp_f0_gain`` (dB, at most 0), tt / ss_cold / ff_hot
-     - -2.37 (tt)
+     - -2.37 / -1.84 / -2.65
      - +0.88 / +1.01 / +0.71, missed
    * - ``chain_f0_gain`` (dB, at most 0), tt / ss_cold / ff_hot
-     - -0.37 (tt)
+     - -0.37 / -0.06 / -0.57
      - +0.90 / +1.05 / +0.86, missed
    * - ``model.doubler_spur_out_worst_db`` at tt (worst of 200 draws at the load)
      - 24.89
