@@ -11,7 +11,7 @@ XMB NB NB 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 XCB NB 0 cap_cmim w=36.5u l=36.5u
 
 * vbias enabled, core disabled, VL and VR held at the running mean by the replica
-* The running mean sits about 27 mV above the enabled core's balanced DC level (tt), which
+* The running mean sits about 31 mV above the enabled core's balanced DC level (tt), which
 * moves the branch by 16% at mid-tuning, so the core's own operating point won't serve.
 Ven EN 0 0
 Venb ENB 0 {vdd}
