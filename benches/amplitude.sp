@@ -9,8 +9,8 @@ set num_threads=1
 save v(xvco.D1) v(xvco.D2) v(xvco.S1) v(xvco.S2) v(xvco.xdouble.GA) v(xvco.xdouble.GB)
 save v(xvco.DOUT) v(xvco.xbuffer.G) v(xvco.xbuffer.O1) v(LOAD)
 set labels = ( top mid bottom )
-set periods = 24
-set rises = 25
+set periods = 22
+set rises = 23
 set failed = 0
 
 * top, middle and bottom of the tuning range, enabled at 1 ns as in the spur bench
@@ -21,16 +21,16 @@ foreach k 0 1 2
   alterparam vtune_frac = $&fraction
   reset
   echo "running VTUNE = $&fraction VDD ($label)"
-  tran 5p 32n
+  tran 5p 28n
 
-  * whole periods of f0 from 15 ns, by the core's rising zero crossings
+  * whole periods of f0 from 12 ns, by the core's rising zero crossings
   let vcore = v(xvco.D1) - v(xvco.D2)
   let first_rise = -1
   let last_rise = -1
-  meas tran first_rise when vcore=0 rise=1 td=15n
-  meas tran last_rise when vcore=0 rise=$rises td=15n
+  meas tran first_rise when vcore=0 rise=1 td=12n
+  meas tran last_rise when vcore=0 rise=$rises td=12n
   if first_rise lt 0 or last_rise lt 0
-    echo "error: fewer than $periods periods after 15 ns ($label)"
+    echo "error: fewer than $periods periods after 12 ns ($label)"
     set failed = 1
   end
   if first_rise gt 0 and last_rise gt 0

@@ -37,7 +37,7 @@ set num_threads=1
 option method=gear reltol=1e-4
 save v(dout) v(xdoubler.ga) v(xdoubler.gb)
 let failed = 0
-foreach level 20 150 200
+foreach level 150 200
   alterparam amp_mv = $level
   reset
   tran 2p 16n 10n 2p

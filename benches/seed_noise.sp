@@ -61,15 +61,15 @@ echo "rsil_noise_kelvin = $&rsil_kelvin"
 
 * seed source in the running core, under the spur bench's step and window
 save i(vseed) v(sigma)
-tran 5p 32n
+tran 5p 28n
 let iseed = i(vseed)
 let iseed_abs = abs(iseed)
 let before = -1
 let seed_rms = -1
 let seed_mean = 1
 meas tran before max iseed_abs from=0 to=0.99n
-meas tran seed_rms rms iseed from=15n to=32n
-meas tran seed_mean avg iseed from=15n to=32n
+meas tran seed_rms rms iseed from=12n to=28n
+meas tran seed_mean avg iseed from=12n to=28n
 if before lt 0 or seed_rms lt 0 or seed_mean eq 1
   echo "error: seed source not measured"
   quit 1

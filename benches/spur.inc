@@ -20,7 +20,7 @@ while k < count
   let fraction = k / (count - 1)
   alterparam vtune_frac = $&fraction
   reset
-  tran 5p 32n
+  tran 5p 28n
 
   * record for the spectrum script
   let vout = v(LOAD)
@@ -33,8 +33,8 @@ while k < count
   let pavg = -1
   let vavg = -1
   let psupply = -i(Vsupply) * v(VDD) - i(Vsupplyo) * v(VDDO)
-  meas tran pavg avg psupply from=15n to=32n
-  meas tran vavg avg v(VDD) from=15n to=32n
+  meas tran pavg avg psupply from=12n to=28n
+  meas tran vavg avg v(VDD) from=12n to=28n
   if pavg le 0 or vavg le 0
     echo "error: no supply power at point $&k"
     quit 1
@@ -43,7 +43,7 @@ while k < count
 
   * seed source in the spectrum window
   let seed = -1
-  meas tran seed rms i(Vseed) from=15n to=32n
+  meas tran seed rms i(Vseed) from=12n to=28n
   if seed le 0
     echo "error: no seed noise at point $&k"
     quit 1

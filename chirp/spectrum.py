@@ -154,7 +154,7 @@ def measure(record, enable, settle):
         if name not in record:
             raise RecordError(f"no '{name}' column")
     time = record["time"]
-    if time[-1] - settle < MIN_CYCLES / 1e9:
+    if time[-1] - settle < MIN_CYCLES / 1e9 - 1e-12:
         raise RecordError(f"record ends at {time[-1] * 1e9:.2f} ns, before a window after {settle * 1e9:.1f} ns")
 
     frequency, _ = fundamental(time, record["vcore"], settle)

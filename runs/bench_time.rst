@@ -85,3 +85,39 @@ extracted cells, other runs beside them), against the CI run of commit a2f822f:
    * - ``tune`` on the schematic, tt, five points
      - 
      - 3.250 to 5.304 GHz (3.250 to 5.304), 4.118 GHz at VDD/2
+
+Second cut
+----------
+
+A chirp run at ``-j 5`` with the settings above (``signoff run signoff/chirp.toml -j 5`` on commit
+b7b124d, extracted cells) took 385 to 390 s for each ``tune`` run and about 300 s for each ``spur``
+run, which projects CI past 30 minutes. The ``spur`` records of that run (23 runs, three tuning
+points each) were measured again by ``chirp.spectrum`` after cutting them at 28 ns and opening the
+window at 12 ns instead of 15 ns. The cut record is what a 28 ns transient writes, because the
+simulation does not look ahead.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Spur (dB), 15 to 32 ns and 12 to 28 ns
+     - pout (dBm)
+     - Start-up (ns)
+   * - tt, ss_cold, ff_hot
+     - 67.25 and 63.31, 68.64 and 62.61, 70.38 and 62.16
+     - moved by 0.02 or less
+     - unchanged
+   * - 14 mismatch samples at ss_cold
+     - moved by 1.5 dB at most (sample 12, 44.76 to 43.23), worst sample 30.83 and 30.80
+     - moved by 0.015 or less
+     - unchanged
+
+The nominal spur, which the seed noise's floor sets, falls by 4 to 8 dB in the shorter window and
+stays 32 dB over the 30 dB row and 17 dB over the 45 dB systematic row. The window from 12 ns with
+the record to 32 ns reads 65.9 to 66.7 dB, so the shorter window, not the earlier start, costs the
+floor. The mismatch samples, which set ``spur_mc``, do not move beyond their spread.
+
+Decision: ``spur``, ``amplitude`` and ``seed_noise`` run to 28 ns with the window from 12 ns
+(``amplitude`` over 22 whole periods, which fit at the bottom of the band at ss_cold), and
+``doubler_only`` drops its 20 mV level, which no row reads. The spectrum code's record-length
+guard now allows 1 ps for the rounding of the record's last time point.
