@@ -436,3 +436,49 @@ half branch, one for the core's hold and one for the followers'. The followers n
 drain level from the core's hold replica, and the disabled current is 18.0 uA at ff_hot
 (``runs/disabled_current.rst``).
 
+
+Doubler bench window opened before the gate bias settled
+--------------------------------------------------------
+
+A shorter ``doubler_only`` run with the record from 7 ns instead of 10 ns read 49 dB of spur at
+ss_cold against 63.9 dB, with no mismatch. The gate bias and the couplings still carried the
+start of the sine at 7 ns, and that residue reads as an f0 spur. The record still starts at
+10 ns, and only the step was doubled to 2 ps, which leaves the spurs within 0.02 dB
+(``runs/bench_time.rst``).
+
+Spectrum guard refused a 16 ns window
+-------------------------------------
+
+With the ``spur`` record cut to 28 ns and the window from 12 ns, ``chirp.spectrum`` refused every
+record as too short, because the record's last time point rounds to just under 28 ns and the
+guard asked for 16 ns exactly. The guard now allows 1 ps for that rounding. The check of whole
+cycles in the window is unchanged.
+
+Phase-noise impulses bunched at a few phases
+--------------------------------------------
+
+The first impulse plan spaced the charges by the period read early in the run. The core's period
+grows by about 2% as its bias settles, so five of the eight impulses fell between 0.4 and 2.4 rad
+and the ISF missed its peak. The impulses are now placed on the crossings of a run of the same
+circuit that reaches past the last impulse, and the quiet copy shares the impulse run's matrix,
+because a quiet copy from its own run drifted by 36 to 160 fs (``runs/model_noise.rst``).
+
+Doubler fit split f0 between offset and tail imbalance
+------------------------------------------------------
+
+With both tail currents free, the tanh fit read the tails' spread at 0.128% against 0.174% sensed
+at tt. Near balance a tail imbalance and a quad offset both add a term linear in the gate voltage,
+so the fit told them apart by curvature alone. The tails' ratio now comes from their sensed
+currents, and a sweep of 200 mV each way replaced 300 mV, which had put 2f0 3 to 6% high
+(``runs/model_doubler.rst``).
+
+Frequency model short of the transistors' tuning ratio
+------------------------------------------------------
+
+Equation (1) with one factor on L is 1.2 to 1.7% low at the top of the band and 1.2 to 2.0% high
+at the bottom at every corner, so its tuning ratio is 2.4 to 3.6% short. The varactor's C-V curve
+is flat at both ends, so it is not the cause. The core swings more at the bottom of the band,
+which lowers the pair's large-signal g_m there, and that fits the tilt, but it has not been shown
+to be the cause. The factor itself, about 2.75, is mostly the followers' and the doubler's load on
+D1 and D2 (133 fF on each drain against the 53.5 fF that equation (1) counts)
+(``runs/model_frequency.rst``).
