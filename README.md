@@ -79,10 +79,40 @@ failing item is listed in `signoff/pending`, which CI prints, with its best figu
 
 | Configuration | Kind | Judges |
 |---|---|---|
-| `signoff/chirp.toml` | models | every locked row and the project's own rows, with `mvib` and `quad` extracted |
+| `signoff/chirp.toml` | models | every locked row and the project's own rows, with `mvib` and `quad` extracted, the model, and two circuit faults |
 | `signoff/mvib.toml` | analog | DRC, LVS and the core's tuning ratio on its extraction |
 | `signoff/quad.toml` | analog | DRC, LVS and the doubler's spur on the extracted quad, and the layout fault |
 | `signoff/schematic.toml` | models | the schematic with estimated wire loads: band at tt, quad matching, the varactor's ratio, and the output chain at the ff_wcs_hot crossing |
+
+## Model
+
+The Python model in `chirp/model/` (numpy and scipy) is the `model` bench of
+`signoff/chirp.toml`. At each corner it simulates its blocks through the configured netlist,
+fits its parameters, and simulates the whole circuit that it is compared with, in the same run.
+
+| Part | File | What it gives |
+|---|---|---|
+| frequency | `chirp/model/frequency.py` | output frequency against VTUNE from equation (1) of "Ultra-Wideband, Low-Power, Inductorless, 3.1-4.8 GHz, CMOS VCO" (Sect. 2.1), with the varactor under the vbias map, the core's g_m, C_gs, C_gd, load and fixed capacitance from block runs, and one fitted factor on L; its largest error against the whole circuit over seven VTUNE points is `model_agreement` |
+| doubler | `chirp/model/doubler.py` | the tanh law of the unbalanced pairs (Sects. 2.2 and 2.3 of the same paper) fitted to DC sweeps of the quad with its tails, nominal and over 20 mismatch draws; f0, 2f0 and 3f0 against the quad's input, and the spur over 200 draws at the quad and, through the output chain's simulated current gain, at the load |
+| noise | `chirp/model/noise.py` | phase noise at 1 MHz offset, an estimate: the impulse sensitivity function from charge impulses in a transient, with the noise current across the timing nodes from `.noise` |
+
+The phase-noise figure is an estimate, not a measurement. ngspice has no periodic noise analysis
+and its devices are silent in transient. The core is a relaxation-type multivibrator with no tank
+Q, so the impulse sensitivity function is used instead of Leeson's form. The runs behind each
+part are in `runs/model_frequency.rst`, `runs/model_doubler.rst` and `runs/model_noise.rst`.
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and each
+must turn a passing row into a failing one.
+
+| Fault | Configuration | Slip | Row it fails |
+|---|---|---|---|
+| `feedback_stray_zero` | `signoff/chirp.toml` | the preamplifier's feedback resistor typed 300u for 30u | `chain_f0_gain` |
+| `input_coupling_stray_zero` | `signoff/chirp.toml` | the buffer's input coupling typed l=110u for 11u; it also moves the model's spur at the load from 24.9 to 23.5 dB at tt (`runs/model_fault.rst`) | `preamp_f0_gain` |
+| `swapped_quarter` | `signoff/quad.toml` | one quarter of the common-centroid quad drawn with its small and large devices exchanged, which DRC and LVS pass | `doubler_spur` |
+
+The IP has no logic beyond its enable inverters, so it has no logic fault.
 
 ## Running
 
@@ -114,32 +144,24 @@ are run with `signoff sim signoff/chirp.toml BENCH --corner CORNER --samples 0` 
 (`follower_gate` and `operating` with `--schematic`, because they read device parameters by
 name).
 
+`make datasheet` writes `doc/datasheet.rst`, its plots in `doc/plots/` and the README's results
+from the records of one sign-off run (`RUN=build/signoff` by default, which holds
+`chirp/` and `schematic/`; `LABEL="..."` names the run in the documents).
+
 ## CPU time
 
-Run time of each bench in the final CI run (commit 5daea48) of `signoff/chirp.toml`, at tt (`amplitude` at ss_cold), on this
-machine's 8 cores with eight runs at a time, one ngspice thread a run. Each run keeps one core
-busy, so this is close to its CPU time. The drawn cells are simulated finger by finger from the
-extraction, which makes a whole-circuit run about ten times slower than on the schematic.
-
-| Bench | Runs | Time of one run (s) |
-|---|---|---|
-| `tune` | 7 VTUNE points, 24 ns each | 746 |
-| `spur` | 3 VTUNE points, 45 ns each | 605 |
-| `amplitude` | 3 VTUNE points, 45 ns each (ss_cold) | 591 |
-| `enable` | EN 1-0-1, 105 ns | 552 |
-| `pushing` | VDD -60 and +60 mV, 24 ns each | 252 |
-| `seed_noise` | .noise and one 45 ns transient | 237 |
-| `doubler_only` | 20, 150 and 200 mV | 138 |
-| `varactor_cv` | C-V sweep | 4 |
-| `outbuf_gain` | AC sweep | 1 |
-| `preamp_loop` | two AC sweeps | under 1 |
-
-In that run the rows of `signoff/chirp.toml` took 51 minutes on 8 cores, and the whole CI, with
-the set-up, the layout and the three other configurations, 59 minutes, over its aim of 30
-minutes. The 20 `spur` samples are most of it.
+Each run of a bench is one ngspice thread. The drawn cells are simulated finger by finger from
+the extraction, which makes a whole-circuit run about ten times slower than on the schematic.
+The wall time of every bench in the results' run is in the last table of the results.
+`runs/bench_time.rst` records how the benches were cut to fit CI's 30 minutes: no maximum time
+step, the spectrum window from 12 to 28 ns, five `tune` points, and `doubler_only` at 150 and 200
+mV. `make test` runs `signoff/chirp.toml` on every core and the three short configurations beside
+it on two more, one after another.
 
 ## Documents
 
+- `doc/datasheet.rst`: the IP's user guide with every row at each corner, the band and the
+  extraction shift, and the main curves, generated from one run by `make datasheet`.
 - `doc/error_budget.rst`: spur, tuning, amplitude and current budgets, with measured values.
 - `doc/design_review.rst`: the findings of the design reviews and what covers each.
 - `doc/design_notes.rst`: design failures met while sizing and drawing, with cause and fix.
