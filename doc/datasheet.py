@@ -232,6 +232,15 @@ def spur_points(run, corner):
     return [fields for _, fields in sorted(points)]
 
 
+def save(figure, path):
+    """Grid every axes, lay the figure out and write it as a small PNG."""
+    for axes in figure.axes:
+        axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
 def plot_tuning(run, path):
     figure, axes = plt.subplots(figsize=(6, 3.6))
     for corner, colour in zip(CORNERS, ("C0", "C1", "C2")):
@@ -243,10 +252,7 @@ def plot_tuning(run, path):
     axes.set_xlabel("VTUNE (V)")
     axes.set_ylabel("output frequency (GHz)")
     axes.legend(fontsize=7, ncol=2)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
+    save(figure, path)
 
 
 def plot_spectrum(run, path):
@@ -266,10 +272,7 @@ def plot_spectrum(run, path):
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("power into 50 ohm (dBm)")
     axes.set_ylim(-120, 0)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
+    save(figure, path)
 
 
 def plot_startup(run, path):
@@ -284,10 +287,7 @@ def plot_startup(run, path):
     axes.set_xlabel("time (ns), EN at 1 ns")
     axes.set_ylabel("mV")
     axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
+    save(figure, path)
 
 
 def plot_sweep(run, path):
@@ -303,11 +303,7 @@ def plot_sweep(run, path):
     bottom.set_ylabel("spur rejection (dB)")
     bottom.set_xlabel("VTUNE / VDD")
     top.legend(fontsize=7)
-    for axes in (top, bottom):
-        axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
+    save(figure, path)
 
 
 def plot_mismatch(run, values, path):
@@ -330,9 +326,7 @@ def plot_mismatch(run, values, path):
     axes.set_xlabel("f0 and 3f0 below 2f0 (dB), ss_cold")
     axes.set_ylabel("density")
     axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
+    save(figure, path)
 
 
 def bench_times(run):
