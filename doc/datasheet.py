@@ -38,15 +38,16 @@ class DatasheetError(Exception):
 
 
 def read_config(path):
-    """Rows of a configuration with its included limits, in the order written."""
+    """Rows and corner names of a configuration with its included limits, in the order written."""
     with open(os.path.join(ROOT, path), "rb") as handle:
         config = tomllib.load(handle)
-    rows = []
+    parts = [config]
     if "include" in config:
         with open(os.path.join(ROOT, config["include"]), "rb") as handle:
-            rows += tomllib.load(handle).get("spec", [])
-    rows += config.get("spec", [])
-    return rows
+            parts.insert(0, tomllib.load(handle))
+    rows = [row for part in parts for row in part.get("spec", [])]
+    corners = [corner["name"] for part in parts for corner in part.get("corner", [])]
+    return rows, corners
 
 
 def read_values(run):
@@ -122,6 +123,13 @@ def figure_text(value):
 
 def corner_entry(row, values, corner):
     """The row's worst figure at one corner, over its mismatch samples where it has them."""
+    if row.get("statistic"):
+        found = [(where, item) for (name, where), item in values.items()
+                 if name == row["name"] and where.startswith(f"{corner},")]
+        if not found:
+            return None
+        where, (value, netlist) = found[0]
+        return value, netlist, f"{figure_text(value)} ({where.split(', ', 1)[1]})"
     if row.get("samples"):
         found = [item for (name, where), item in values.items()
                  if name == row["name"] and where.startswith(f"{corner} sample")]
@@ -136,12 +144,12 @@ def corner_entry(row, values, corner):
     return item[0], item[1], figure_text(item[0])
 
 
-def row_lines(rows, values, pending, netlist):
+def row_lines(rows, corners, values, pending, netlist):
     """One line a row: limit, figure at each corner, worst margin, source and status."""
     lines = []
     for row in rows:
         name = row["name"]
-        entries = {corner: corner_entry(row, values, corner) for corner in CORNERS}
+        entries = {corner: corner_entry(row, values, corner) for corner in corners}
         judged = [entry for entry in entries.values() if entry is not None]
         if not judged:
             status = "not measured"
@@ -160,7 +168,7 @@ def row_lines(rows, values, pending, netlist):
         lines.append({
             "row": f"{name}{unit}",
             "limit": limit_text(row),
-            "corners": [entries[corner][2] if entries[corner] else "" for corner in CORNERS],
+            "corners": [entries[corner][2] if entries[corner] else "" for corner in corners],
             "margin": worst,
             "source": where,
             "status": status,
@@ -190,7 +198,8 @@ def rows_body(lines):
             for line in lines]
 
 
-ROWS_HEADER = ["Row", "Limit", *CORNERS, "Worst margin", "From", "Status"]
+def rows_header(corners):
+    return ["Row", "Limit", *corners, "Worst margin", "From", "Status"]
 
 
 def band(run, corner):
@@ -385,8 +394,10 @@ def main(argv=None):
         pending = dict((key, reason) for key, reason in pending_rows())
         chirp_values = read_values(chirp_run)
         schematic_values = read_values(schematic_run)
-        chirp_rows = row_lines(read_config("signoff/chirp.toml"), chirp_values, pending, "extracted")
-        schematic_rows = row_lines(read_config("signoff/schematic.toml"), schematic_values, pending,
+        chirp_config, chirp_corners = read_config("signoff/chirp.toml")
+        schematic_config, schematic_corners = read_config("signoff/schematic.toml")
+        chirp_rows = row_lines(chirp_config, chirp_corners, chirp_values, pending, "extracted")
+        schematic_rows = row_lines(schematic_config, schematic_corners, schematic_values, pending,
                                    "schematic")
         band_table, shift_table = band_tables(chirp_run, schematic_run)
         times = bench_times(chirp_run)
@@ -404,8 +415,9 @@ def main(argv=None):
 
     blocks = {
         "RUN": label,
-        "ROWS": rst_table(ROWS_HEADER, rows_body(chirp_rows), widths=[22, 16, 10, 10, 10, 8, 10, 14]),
-        "SCHEMATIC_ROWS": rst_table(ROWS_HEADER, rows_body(schematic_rows)),
+        "ROWS": rst_table(rows_header(chirp_corners), rows_body(chirp_rows),
+                          widths=[22, 16, 10, 10, 10, 8, 10, 14]),
+        "SCHEMATIC_ROWS": rst_table(rows_header(schematic_corners), rows_body(schematic_rows)),
         "BAND": rst_table(*band_table),
         "SHIFT": rst_table(*shift_table),
         "PENDING": rst_table(["Item", "Reason"], [[key, reason.strip()] for key, reason in pending.items()],
@@ -424,9 +436,9 @@ def main(argv=None):
     print(f"datasheet: wrote {os.path.relpath(DATASHEET, ROOT)}", flush=True)
 
     results = (f"{BEGIN}\n\nFrom the {label}: `signoff/chirp.toml` (mvib and quad extracted, the model "
-               f"where the row is the model's)\n\n{markdown_table(ROWS_HEADER, rows_body(chirp_rows))}\n"
+               f"where the row is the model's)\n\n{markdown_table(rows_header(chirp_corners), rows_body(chirp_rows))}\n"
                f"`signoff/schematic.toml` (every block as schematic with estimated wire loads)\n\n"
-               f"{markdown_table(ROWS_HEADER, rows_body(schematic_rows))}\n"
+               f"{markdown_table(rows_header(schematic_corners), rows_body(schematic_rows))}\n"
                f"Band at each corner (extracted)\n\n{markdown_table(*band_table)}\n"
                f"Band before and after extraction at tt\n\n{markdown_table(*shift_table)}\n"
                f"Wall time of the benches of `signoff/chirp.toml` in that run, each run one ngspice "

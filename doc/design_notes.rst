@@ -332,7 +332,7 @@ varactor's capacitance follows. Neither version could be shown right, so the who
 benches keep signoff's own extraction, and the band on the extracted core is the pessimistic one.
 
 Core at the top of the band with slow devices and low-resistance rsil
---------------------------------------------------------------------
+---------------------------------------------------------------------
 
 At ss devices with bcs resistors and capacitors, 1.08 V and -20 C, the core did not oscillate
 at VTUNE = 0 (``mvib_osc``, 3.6 mV of swing at 48 ns). The low-resistance rsil lowers gm1 R, and

@@ -1,5 +1,5 @@
 Multivibrator enable settling attempts
-=====================================
+======================================
 
 Every figure below is from the schematic (every block with its ``cparasitic`` wire loads), simulated
 with ``signoff sim`` and no mismatch. The drift is ``frequency_settling`` from the ``enable`` bench,
