@@ -238,7 +238,9 @@ The wall time of every bench in the results' run is in the last table of the res
 `runs/bench_time.rst` records how the benches were cut to fit CI's 30 minutes: no maximum time
 step, the spectrum window from 12 to 28 ns, five `tune` points, and `doubler_only` at 150 and 200
 mV. `make test` runs `signoff/chirp.toml` on every core and the three short configurations beside
-it on two more, one after another.
+it on two more, one after another. On a clean clone of commit 8c1590b with an empty HOME, `.ci/run`
+took 21.6 minutes on this machine's 8 cores, 1281 s of it in the test command and 1264 s of that
+in the rows of `signoff/chirp.toml`.
 
 ## Documents
 
