@@ -363,6 +363,33 @@ def bench_times(run):
 TIMES_HEADER = ["Bench", "Runs", "Median (s)", "Longest (s)", "Sum (s)"]
 
 
+MODEL_FIGURES = [
+    ("freq_error_pct", "largest frequency error against the transistors (%)"),
+    ("l_factor", "fitted factor on the virtual inductance L"),
+    ("fout_min_ghz", "model's lowest output frequency (GHz)"),
+    ("fout_max_ghz", "model's highest output frequency (GHz)"),
+    ("doubler_gate_mv", "quad gate amplitude at doubler_only's 150 mV drive (mV)"),
+    ("doubler_spur_sigma_offset_mv", "quad offset sigma, 20 simulated draws (mV)"),
+    ("doubler_tail_mismatch_pct", "tail mismatch sigma, 20 simulated draws (%)"),
+    ("doubler_spur_worst_db", "worst spur of 200 draws at DOUT (dB)"),
+    ("doubler_spur_out_worst_db", "worst spur of 200 draws at the load, across the band (dB)"),
+    ("pn_core_1mhz_dbc", "core phase noise at 1 MHz, estimate (dBc/Hz)"),
+    ("pn_1mhz_dbc", "output phase noise at 1 MHz, estimate (dBc/Hz)"),
+]
+
+
+def model_table(run):
+    """The model's figures at each corner, from the model bench's log."""
+    figures = {corner: figures_of(read_log(run, "model", corner, "command.log")) for corner in CORNERS}
+    body = []
+    for name, about in MODEL_FIGURES:
+        missing = [corner for corner in CORNERS if name not in figures[corner]]
+        if missing:
+            raise DatasheetError(f"model: no {name} at {', '.join(missing)}")
+        body.append([f"``{name}``", about, *(figure_text(figures[corner][name]) for corner in CORNERS)])
+    return ["Figure", "Meaning", *CORNERS], body
+
+
 def pending_rows():
     with open(os.path.join(ROOT, "signoff", "pending")) as handle:
         return [line.split(None, 1) for line in handle if line.strip() and not line.startswith("#")]
@@ -401,6 +428,7 @@ def main(argv=None):
                                    "schematic")
         band_table, shift_table = band_tables(chirp_run, schematic_run)
         times = bench_times(chirp_run)
+        model = model_table(chirp_run)
 
         os.makedirs(PLOTS, exist_ok=True)
         print("datasheet: drawing plots", flush=True)
@@ -419,6 +447,7 @@ def main(argv=None):
                           widths=[22, 16, 10, 10, 10, 8, 10, 14]),
         "SCHEMATIC_ROWS": rst_table(rows_header(schematic_corners), rows_body(schematic_rows)),
         "BAND": rst_table(*band_table),
+        "MODEL": rst_table(*model, widths=[22, 42, 12, 12, 12]),
         "SHIFT": rst_table(*shift_table),
         "PENDING": rst_table(["Item", "Reason"], [[key, reason.strip()] for key, reason in pending.items()],
                              widths=[25, 75]),
