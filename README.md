@@ -142,11 +142,12 @@ Wall time of the benches of `signoff/chirp.toml` in that run, each run one ngspi
 
 <!-- end of results -->
 
-Note that signoff's extraction counts the varactor's junctions about twice
-(`runs/varactor_junctions.rst`), so the extracted core runs about 8% slow at the top of the band.
-The band rows are pessimistic there, but the figures at the top of the band are not: on a copy
-with each junction counted once, the quad's input at ss_cold reads 134 mV against the 150 mV of
-`quad_input`, and pout -30.8 dBm. `signoff/pending` lists this. Output power is short of -15 dBm at
+Note that signoff's extraction counts the varactor's junctions about twice, so the extracted
+core runs about 8% slow at the top of the band. The band rows are pessimistic there, but the
+figures at the top of the band are not. In the runs of `runs/varactor_junctions.rst` (extracted
+cells, on a copy of the extraction with each junction counted once, before the benches were
+shortened), the quad's input at ss_cold reads 134 mV against the 150 mV of `quad_input`, and pout
+-30.8 dBm. `signoff/pending` lists this. Output power is short of -15 dBm at
 every corner. The chain's current gain at the top of the band is bounded
 by DOUT's and the output gate's capacitance while the chain's f0 gain is held under its 2f0 gain
 (`runs/chain_attempts.rst`).
