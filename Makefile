@@ -4,8 +4,8 @@ LONG := runs/long.toml
 CORNER ?= tt
 SAMPLES ?= 200
 JOBS ?= 8
-CROSSINGS := ss_cold ff_hot_low ss_bcs_cold ff_wcs_hot
-BLOCK_BENCHES := mvib_osc varactor_cv doubler_only outbuf_gain preamp_loop
+CROSSINGS := ss_cold ff_hot_low ss_bcs_cold ff_wcs_hot ff_bcs_cold ff_bcs_cold_mid tt_bcs_cold
+BLOCK_BENCHES := mvib_osc mvib_growth varactor_cv doubler_only outbuf_gain preamp_loop
 
 .PHONY: all tt test layout schematic sweep mismatch crossings datasheet clean
 
@@ -16,9 +16,10 @@ tt:
 	signoff sim $(CONFIG) tune spur pushing enable preamp_loop outbuf_gain --corner $(CORNER) --samples 0
 
 # the README's test command
-# The long configuration takes every core. The others run beside it on two cores, one after
-# another, and their logs are printed when it ends.
-OTHER_CONFIGS = $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+# The long configurations take every core, one after the other. The others run beside them on
+# two cores, one after another, and their logs are printed when they end.
+CROSSING_CONFIG := signoff/crossings.toml
+OTHER_CONFIGS = $(filter-out $(CONFIG) $(CROSSING_CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 
 test: layout schematic
 	python3 -m pytest -q tests
@@ -32,6 +33,8 @@ test: layout schematic
 	done ) & others=$$!; \
 	echo "== signoff run $(CONFIG)"; \
 	signoff run $(CONFIG) -j $(JOBS) || status=1; \
+	echo "== signoff run $(CROSSING_CONFIG)"; \
+	signoff run $(CROSSING_CONFIG) -j $(JOBS) || status=1; \
 	wait $$others; \
 	for config in $(OTHER_CONFIGS); do \
 		log=build/logs/$$(basename $$config .toml).log; \

@@ -14,15 +14,15 @@ XMB NB NB 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 Cbias NB 0 2p
 Venable EN 0 pwl(0 0 1n 0 1.1n {vdd})
 
-* core outputs, 0.15 V peak per side at the core's DC level through its 258 ohm loads
-Vp CP 0 dc {vdd-0.2} sin({vdd-0.2} 0.15 {f0})
-Vn CN 0 dc {vdd-0.2} sin({vdd-0.2} -0.15 {f0})
-Rp CP D1 258
-Rn CN D2 258
+* core outputs, 0.15 V peak per side at the core's DC level through its 291 ohm loads
+Vp CP 0 dc {vdd-0.23} sin({vdd-0.23} 0.15 {f0})
+Vn CN 0 dc {vdd-0.23} sin({vdd-0.23} -0.15 {f0})
+Rp CP D1 291
+Rn CN D2 291
 
-* the hold replica's drain level, about 0.86 VDD behind its 25 kohm load
-Vdrh DRS 0 {0.86*vdd}
-Rdrh DRS DRH 25k
+* the hold replica's drain level, about 0.85 VDD behind its 29 kohm load
+Vdrh DRS 0 {0.85*vdd}
+Rdrh DRS DRH 29k
 Xfollow VDD 0 NB EN D1 D2 S1 S2 DRH follower
 Xdoubler VDD 0 NB EN S1 S2 DOUT doubler
 * buffer input: its 0.19 pF coupling into about 130 ohm at the preamplifier's gate
@@ -109,7 +109,7 @@ foreach freq 1.6e9 2.1e9 2.6e9
   let vd = v(d1)[first,last] - v(d2)[first,last]
   let vs = v(s1)[first,last] - v(s2)[first,last]
   let vq = v(xdoubler.ga)[first,last] - v(xdoubler.gb)[first,last]
-  let ind = (v(cp)[first,last] - v(d1)[first,last])/258
+  let ind = (v(cp)[first,last] - v(d1)[first,last])/291
   let vo = v(dout)[first,last]
   let dout_dc = mean(vo)
   let vo = vo - dout_dc

@@ -10,17 +10,35 @@ save v(xvco.D1) v(xvco.D2) v(LOAD)
 let points = 5
 let fcore = vector(points)
 let fout = vector(points)
+let swing = vector(points)
+* below this peak differential swing at the core the point counts as not oscillating,
+* and its zero crossings, which are noise, give no frequency
+let floor_mv = 50
 
 * sweep VTUNE from 0 V to VDD
 let k = 0
+let started = 0
 while k < points
   let fraction = k / (points - 1)
   alterparam vtune_frac = $&fraction
   reset
   tran 5p 24n
 
-  * frequencies from crossings after start-up
+  * core swing at the end of the run
   let vcore = v(xvco.D1) - v(xvco.D2)
+  let vhigh = -1
+  let vlow = 1
+  meas tran vhigh max vcore from=20n to=24n
+  meas tran vlow min vcore from=20n to=24n
+  let swing[k] = (vhigh - vlow) / 2 * 1000
+  let mv = swing[k]
+  if swing[k] lt floor_mv
+    echo "point $&k: vtune_frac $&fraction, core swing $&mv mV, not oscillating"
+    let k = k + 1
+    continue
+  end
+
+  * frequencies from crossings after start-up
   let core1 = -1
   let core2 = -1
   let out1 = -1
@@ -33,12 +51,25 @@ while k < points
     echo "error: no core or output tone at point $&k"
     quit 1
   end
-  let fcore[k] = 10 / (core2 - core1)
-  let fout[k] = 20 / (out2 - out1)
-  let ghz = fout[k] / 1e9
-  echo "point $&k: vtune_frac $&fraction, fout $&ghz GHz"
+  let fcore[started] = 10 / (core2 - core1)
+  let fout[started] = 20 / (out2 - out1)
+  let ghz = fout[started] / 1e9
+  echo "point $&k: vtune_frac $&fraction, core swing $&mv mV, fout $&ghz GHz"
+  let started = started + 1
   let k = k + 1
 end
+
+* the smallest swing counts every point; the frequencies count the oscillating points only
+let core_swing_min_mv = vecmin(swing)
+echo "core_swing_min_mv = $&core_swing_min_mv"
+echo "oscillating_points = $&started"
+if started lt 2
+  echo "error: the core oscillates at $&started of $&points tuning points"
+  quit 1
+end
+let last = started - 1
+let fcore = fcore[0,last]
+let fout = fout[0,last]
 
 * figures over the sweep
 let ratio = fout / fcore
@@ -53,7 +84,9 @@ if 2 - vecmin(ratio) > vecmax(ratio) - 2
 end
 echo "fout_min_ghz = $&fout_min_ghz"
 echo "fout_max_ghz = $&fout_max_ghz"
-echo "fout_mid_ghz = $&fout_mid_ghz"
+if started eq points
+  echo "fout_mid_ghz = $&fout_mid_ghz"
+end
 echo "tuning_ratio = $&tuning_ratio"
 echo "doubling = $&doubling"
 echo "fout_center_ghz = $&fout_center_ghz"

@@ -11,6 +11,9 @@ from scipy.signal import windows
 LOAD_OHM = 50.0
 MIN_CYCLES = 16
 MIN_SAMPLES_PER_CYCLE = 8
+# Below this f0 amplitude of D1 - D2 in the window the core is not oscillating: the start-up
+# would then be read on noise against its own final level, so the record is refused.
+CORE_FLOOR_V = 0.05
 
 
 class RecordError(Exception):
@@ -158,6 +161,10 @@ def measure(record, enable, settle):
         raise RecordError(f"record ends at {time[-1] * 1e9:.2f} ns, before a window after {settle * 1e9:.1f} ns")
 
     frequency, _ = fundamental(time, record["vcore"], settle)
+    core = harmonic_levels(time, record["vcore"], frequency, settle, orders=(1,))
+    if not core[1] >= CORE_FLOOR_V:
+        raise RecordError(f"the core does not oscillate: {core[1] * 1e3:.1f} mV of f0 at D1 - D2 "
+                          f"after {settle * 1e9:.1f} ns, against {CORE_FLOOR_V * 1e3:.0f} mV")
     levels = harmonic_levels(time, record["vout"], frequency, settle)
     result = {
         "f0_ghz": frequency / 1e9,
@@ -166,7 +173,6 @@ def measure(record, enable, settle):
         "startup_ns": startup_time(time, record["vout"], enable, settle, frequency) * 1e9,
     }
     if "vcm" in record:
-        core = harmonic_levels(time, record["vcore"], frequency, settle, orders=(1,))
         common = harmonic_levels(time, record["vcm"], frequency, settle, orders=(1,))
         result["core_cm_f0_db"] = 20.0 * math.log10(max(common[1], 1e-30) / core[1])
     return result

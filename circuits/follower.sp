@@ -2,10 +2,11 @@
 .subckt follower VDD VSS NB EN D1 D2 S1 S2 DR
 
 * followers
-* 80u/0.13u: gain 0.64 into the couplings at 2.5 GHz (ss_cold). At 160u their input
-* load stopped the core at the top of the band at ss_cold.
-XMF1 VDD D1 S1 VSS sg13_lv_nmos w=80u l=0.13u ng=20
-XMF2 VDD D2 S2 VSS sg13_lv_nmos w=80u l=0.13u ng=20
+* 40u/0.13u: their gate capacitance is about half of the core's drain load, so a narrow
+* follower raises the core's loop gain at the top of the band; the core's larger swing
+* makes up for the lower gain into the couplings
+XMF1 VDD D1 S1 VSS sg13_lv_nmos w=40u l=0.13u ng=10
+XMF2 VDD D2 S2 VSS sg13_lv_nmos w=40u l=0.13u ng=10
 
 * enable switches
 * 60u/0.13u: 36 mV at 1.36 mA (ss_cold). A wider switch loads S1 and S2 more than it
@@ -31,11 +32,14 @@ XMIN ENF EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMH1 S1 ENF SR VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XMH2 S2 ENF SR VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
-* replica follower at 1/400, from the core replica's drain level DR in mvib_hold
+* replica follower, from the core replica's drain level DR in mvib_hold
 * DR sits above the core's drain level, because the hold replica's load is set for VL's
-* running mean. 0.2u/0.13u on 0.35u/0.5u: SR within 3 mV of S1's running level at ff_hot,
-* where the doubler's gate clamp is weakest, and about 14 mV above it at ss_cold.
-XMRF VDD DR SR VSS sg13_lv_nmos w=0.2u l=0.13u
+* running mean. 0.2u/0.13u is the narrowest replica whose VGS does not fall with its width.
+* Its current density is well below the 40u followers', so its VGS is smaller, and
+* 16.4 kohm at 4.4 uA takes the difference off: SR 3 to 20 mV above S1's running level at
+* tt and ff_hot and 21 to 26 mV above it at ss_cold, across the tuning range.
+XMRF VDD DR SRT VSS sg13_lv_nmos w=0.2u l=0.13u
+XRRS SRT SR VSS rsil w=0.5u l=1170u b=0
 XMRE SR VDD XR VSS sg13_lv_nmos w=0.15u l=0.13u
 XMRS XR NB VSS VSS sg13_lv_nmos w=0.35u l=0.5u
 
@@ -59,4 +63,5 @@ XCw9 NBF VSS cparasitic c=3f
 XCw10 ENF VSS cparasitic c=2f
 XCw11 EL VSS cparasitic c=3f
 XCw12 SR VSS cparasitic c=3f
+XCw13 SRT VSS cparasitic c=1f
 .ends follower

@@ -6,9 +6,10 @@
 XMH TOP ENB VDD VDD sg13_lv_pmos w=120u l=0.13u ng=24
 
 * loads
-* 258 ohm at 0.75 mA: gm1*R 1.59 (tt) and 1.52 (ss_cold), D1 and D2 at 0.98 V (tt)
-XRL1 TOP D1 VSS rsil w=1.5u l=54.8u b=0
-XRL2 TOP D2 VSS rsil w=1.5u l=54.8u b=0
+* 291 ohm at 0.75 mA (tt): gm1*R above one at the top of the band with bcs rsil at -20 C,
+* where the load is 27% below typical, while the band at tt keeps its top
+XRL1 TOP D1 VSS rsil w=1.5u l=62u b=0
+XRL2 TOP D2 VSS rsil w=1.5u l=62u b=0
 
 * upper pair, cross-coupled at DC
 * 20u/0.13u: gm 6.1 mS at 0.75 mA with little gate load on D1, D2 (tt)

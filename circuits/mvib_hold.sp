@@ -6,9 +6,10 @@
 * follows the branch within 7% at every corner, M3 in triode at ss_cold included.
 * DR, the replica's drain level, also sets the followers' hold level.
 XMHR TOPR VSS VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-* 25 kohm: HOLD sits 27 mV above VL's DC level (tt), the shift that the swing gives
-* VL's mean, so HOLD meets the running mean within 15 mV across the tuning range
-XRLR TOPR DR VSS rsil w=0.5u l=1865u b=0
+* 26.5 kohm: HOLD sits above VL's DC level by about the shift that the swing gives VL's
+* mean, so HOLD meets the running mean within 11 mV across the tuning range (tt, ss_cold,
+* ff_hot), and within 4 mV at mid-tuning, where the varactor is steepest
+XRLR TOPR DR VSS rsil w=0.5u l=1891u b=0
 XM1R DR DR HOLD VSS sg13_lv_nmos w=0.2u l=0.13u
 XMTR HOLD VDD SLR VSS sg13_lv_nmos w=0.3u l=0.13u
 XM3R SLR NB VSR VSS sg13_lv_nmos w=0.8u l=0.5u

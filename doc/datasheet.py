@@ -409,23 +409,27 @@ def run_label(run, given):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 doc/datasheet.py")
     parser.add_argument("--run", default=os.path.join(ROOT, "build", "signoff"),
-                        help="signoff's output folder of the run, holding chirp/ and schematic/")
+                        help="signoff's output folder of the run, holding chirp/, schematic/ and crossings/")
     parser.add_argument("--label", help="the run's name in the documents, for example 'CI run of commit abc1234'")
     args = parser.parse_args(argv)
 
     chirp_run = os.path.join(args.run, "chirp")
     schematic_run = os.path.join(args.run, "schematic")
+    crossing_run = os.path.join(args.run, "crossings")
     try:
         label = run_label(args.run, args.label)
-        print(f"datasheet: reading {chirp_run} and {schematic_run} ({label})", flush=True)
+        print(f"datasheet: reading {chirp_run}, {schematic_run} and {crossing_run} ({label})", flush=True)
         pending = dict((key, reason) for key, reason in pending_rows())
         chirp_values = read_values(chirp_run)
         schematic_values = read_values(schematic_run)
+        crossing_values = read_values(crossing_run)
         chirp_config, chirp_corners = read_config("signoff/chirp.toml")
         schematic_config, schematic_corners = read_config("signoff/schematic.toml")
+        crossing_config, crossing_corners = read_config("signoff/crossings.toml")
         chirp_rows = row_lines(chirp_config, chirp_corners, chirp_values, pending, "extracted")
         schematic_rows = row_lines(schematic_config, schematic_corners, schematic_values, pending,
                                    "schematic")
+        crossing_rows = row_lines(crossing_config, crossing_corners, crossing_values, pending, "extracted")
         band_table, shift_table = band_tables(chirp_run, schematic_run)
         times = bench_times(chirp_run)
         model = model_table(chirp_run)
@@ -446,6 +450,7 @@ def main(argv=None):
         "ROWS": rst_table(rows_header(chirp_corners), rows_body(chirp_rows),
                           widths=[22, 16, 10, 10, 10, 8, 10, 14]),
         "SCHEMATIC_ROWS": rst_table(rows_header(schematic_corners), rows_body(schematic_rows)),
+        "CROSSING_ROWS": rst_table(rows_header(crossing_corners), rows_body(crossing_rows)),
         "BAND": rst_table(*band_table),
         "MODEL": rst_table(*model, widths=[22, 42, 12, 12, 12]),
         "SHIFT": rst_table(*shift_table),
@@ -468,6 +473,9 @@ def main(argv=None):
                f"where the row is the model's)\n\n{markdown_table(rows_header(chirp_corners), rows_body(chirp_rows))}\n"
                f"`signoff/schematic.toml` (every block as schematic with estimated wire loads)\n\n"
                f"{markdown_table(rows_header(schematic_corners), rows_body(schematic_rows))}\n"
+               f"`signoff/crossings.toml` (mvib and quad extracted, at the crossings of bcs passives "
+               f"with -20 C)\n\n"
+               f"{markdown_table(rows_header(crossing_corners), rows_body(crossing_rows))}\n"
                f"Band at each corner (extracted)\n\n{markdown_table(*band_table)}\n"
                f"Band before and after extraction at tt\n\n{markdown_table(*shift_table)}\n"
                f"Wall time of the benches of `signoff/chirp.toml` in that run, each run one ngspice "

@@ -482,3 +482,37 @@ which lowers the pair's large-signal g_m there, and that fits the tilt, but it h
 to be the cause. The factor itself, about 2.75, is mostly the followers' and the doubler's load on
 D1 and D2 (133 fF on each drain against the 53.5 fF that equation (1) counts)
 (``runs/model_frequency.rst``).
+
+Core at the top of the band with bcs rsil at -20 C
+--------------------------------------------------
+
+With bcs passives at -20 C and 1.08 V the core did not oscillate at VTUNE = 0 and 0.25 VDD with
+ff, tt or ss devices, so the band that started had a ratio of 1.10 to 1.13. With ff devices at
+1.2 V it oscillated at 109 mV, and the output took 17.5 ns to start at -45.8 dBm
+(``signoff/crossings.toml`` on the previous circuit, ``runs/bcs_cold_start.rst``). The start margin
+had been set at ss_cold, where rsil is at its wcs corner. At bcs and -20 C the loads are 27% below
+typical, g_m R falls toward one, and the core runs at about 3 GHz. In a simplified half circuit
+(load R, drain capacitance C_D, floating capacitance C) the core starts only while
+(omega_0 R C_D)^2 < g_m R - 1, so the drain capacitance counts twice. Half of C_D was the
+followers' gates: without them the core ran 38% faster at tt. Wider upper devices or larger
+cross capacitors did not start the ss and tt crossings, and larger loads alone cost 8 to 14% of
+the top of the band at tt (``runs/bcs_cold_start.rst``).
+
+The loads are now 62u (291 ohm at tt, 13% more) and the followers 40u instead of 80u. The
+narrower followers give back the frequency that the loads take, and the core's larger swing more
+than makes up their lower gain into the couplings. The narrower followers' larger VGS left the
+hold level of S1 and S2 45 to 58 mV above their running level, which stepped the quad's gates at
+enable, so ``quad_gate_settling`` read 3.6 ns at tt. A 16.4 kohm rsil in the replica follower now
+takes that offset off. The follower legs' mean headroom at ss_cold fell from +10 to -34 mV
+(``operating``, schematic), and at tt it is +77 mV.
+
+Frequency model tilted by the faster core
+-----------------------------------------
+
+After the core's loads and followers changed, equation (1) with one factor on L missed
+``model_agreement`` at every corner (4.35% at tt): the model was 3% low at the top of the band
+and 4% high at the bottom. With less drain capacitance and more g_m R, the core runs further
+toward the relaxation regime, where its frequency falls faster with C than the square root of
+equation (1). The model now takes the van der Pol limit cycle's frequency for the negative
+damping of the core's half circuit, with the drain capacitance scaled by the same fitted factor
+as L, and reads 2.56, 2.26 and 2.39% (``runs/model_frequency.rst``).

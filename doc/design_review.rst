@@ -86,11 +86,9 @@ are from the schematic runs named in the last column.
      - Start-up rests on gm1 R > 1, and slow devices with low-resistance rsil keep only 0.79 to 0.84
        of its tt value.
      - moderate
-     - gm1 R of 1.3 or more at tt.
-     - The crossings run outside CI (``runs/crossings.rst``). At ss devices with bcs passives the
-       core does not start at the top of the band, on the schematic and on the extraction
-       (``signoff sim runs/long.toml mvib_osc --corner ss_bcs_cold``), which is listed in
-       ``signoff/pending`` with five recorded changes.
+     - gm1 R of 1.3 or more at tt. Loads of 291 ohm and 40u followers for bcs rsil at -20 C.
+     - ``signoff/crossings.toml`` rows (extracted, bcs passives at -20 C) and row
+       ``core_oscillates`` (``runs/bcs_cold_start.rst``).
    * - R10
      - Without a shared tail, M3 and M4 mismatch leaves a common-mode f0 on D1 and D2.
      - moderate

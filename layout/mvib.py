@@ -269,8 +269,10 @@ label("Metal1", "VSS", 0, 45.5)
 
 print("placing the header and the loads")
 
-# place the header with its NWell ties
-HEAD_Y = 104.0
+# place the header with its NWell ties, just above the loads
+LOAD_Y = 47.5
+LOAD_L = 62.0
+HEAD_Y = LOAD_Y + LOAD_L + 1.7
 header = pcell("pmos", w="120u", l="0.13u", ng="24")
 place(header, -6.27, HEAD_Y)
 head_columns = mos_columns(-6.27, 0.13, 24)
@@ -295,14 +297,13 @@ for x0 in (-8.0, 7.0):
 rect("NWell", -8.24, HEAD_Y - 0.31, 8.24, HEAD_Y + FINGER + 0.31)
 
 # run the loads XRL1/XRL2 from TOP down to D1/D2
-LOAD_Y = 47.5
-load = pcell("rsil", w="1.5u", l="54.8u")
+load = pcell("rsil", w="1.5u", l=f"{LOAD_L}u")
 for s in (-1, 1):
     place(load, s * 6.5 - 0.75, LOAD_Y)
     via(s * 6.5, LOAD_Y - 0.2, "Metal1", "Metal2")
     vwire("Metal2", s * 6.5, D1_Y if s < 0 else D2_Y, LOAD_Y - 0.1, 0.4)
-    via(s * 6.5, LOAD_Y + 54.8 + 0.2, "Metal1", "Metal2")
-    vwire("Metal2", s * 6.5, LOAD_Y + 54.8 + 0.1, TOP_Y + 0.2, 0.4)
+    via(s * 6.5, LOAD_Y + LOAD_L + 0.2, "Metal1", "Metal2")
+    vwire("Metal2", s * 6.5, LOAD_Y + LOAD_L + 0.1, TOP_Y + 0.2, 0.4)
 
 print("placing the gate bias and the cross capacitors")
 

@@ -80,3 +80,13 @@ oscillation at VTUNE = 0 (8 mV of swing at 48 ns), and the core crossing stays l
 ``chain_f0_gain_crossing`` of ``signoff/schematic.toml`` (+0.58 dB at ff_wcs_hot on the schematic
 with its estimated wire loads), listed with the three attempts of
 ``runs/crossing_chain_attempts.rst``.
+
+Third run: bcs passives at -20 C
+--------------------------------
+
+The crossings above left out fast and typical devices with bcs passives at -20 C, where the rsil
+loads are lowest. There the core did not start at the top of the band with ff, tt or ss devices
+at 1.08 V. Those crossings are now the rows of ``signoff/crossings.toml``, which CI runs on the
+whole circuit with the extracted cells, and they pass after the change to the core's loads and the
+followers (``runs/bcs_cold_start.rst``), ss_bcs_cold included. ``make crossings`` runs the block
+benches at these corners too.

@@ -89,3 +89,56 @@ The window was chosen from 30 ns scratch runs of the same harness. At mid-tuning
 fast while VCTL recovers from the varactor's charge step at enable: 0.20% (tt), 0.17% (ss_cold)
 and 0.35% (ff_hot) above the frequency from 20 to 30 ns when measured from 7 ns after EN. At
 either end of the band it is within 0.1% from 4 ns after EN (tt).
+
+Core with larger loads and 40u followers
+-------------------------------------
+
+With the core's loads raised to 296 ohm (63u) and the followers narrowed to 40u for the start with bcs
+passives at -20 C (``runs/bcs_cold_start.rst``), the same model read 4.35, 3.51 and 4.28% at tt,
+ss_cold and ff_hot in ``signoff run signoff/chirp.toml`` (extracted cells, before the hold
+replica's load was set again). The tilt had grown: at tt the model was 3.0% low at VTUNE = 0 and
+4.3% high at VDD. Half of the drain capacitance had gone with the followers' gates, and g_m R had
+risen, so the core runs further toward the reference's relaxation regime, where the frequency
+falls faster with C than equation (1)'s square root.
+
+Attempt 1, the hold replica's load set again for the larger swing (HOLD within 4 mV of VL's
+running mean at mid-tuning instead of -8.6 mV at tt; ``freq_varactor.sp`` reads the varactor at
+the hold level): 3.67 GHz against 3.71 GHz at VTUNE = 0.6 V (tt), but the ends were unchanged
+(-3.2% at VTUNE = 0, +4.1% at VDD). ``signoff sim signoff/chirp.toml model --corner tt``.
+
+Attempt 2, the van der Pol limit cycle (``chirp/model/frequency.py``): the half circuit of
+``runs/bcs_cold_start.rst`` has equation (1)'s omega_0 with C_D = C_gs + 4 C_gd, and a negative
+damping mu = (2 C (g_m - 1/R) - C_D g_m) / (2 C C_D omega_0). The model takes the frequency of the
+van der Pol cycle x'' - mu (1 - x^2) x' + x = 0 for that mu, tabulated from 41 integrated cycles
+(0.943 of omega_0 at mu = 1, 0.823 at mu = 2), with C_D scaled by the same fitted factor as L.
+Runs of ``signoff sim signoff/chirp.toml model --corner CORNER --samples 0 -j 1`` on the
+extracted cells, side by side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - fitted factor on L and C_D
+     - 2.049
+     - 2.155
+     - 1.988
+   * - mu, VTUNE = 0 to VDD
+     - 1.07 to 1.92
+     - 0.97 to 1.72
+     - 0.99 to 1.83
+   * - model against transistors at VTUNE = 0 (%)
+     - +2.07
+     - +1.60
+     - +1.56
+   * - at VDD (%)
+     - -2.24
+     - -1.82
+     - -2.39
+
+The largest errors are 2.56% at tt (VTUNE = 0.4 V), 2.26% at ss_cold and 2.39% at ff_hot. The
+damping now over-corrects a little: the model is high at the top of the band and low at the
+bottom. The limit cycle of a cubic conductance is not the pair's, and the lower pair's negative
+conductance is left out of mu. The tabulated cycles add about 14 s of CPU to each corner.

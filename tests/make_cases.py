@@ -96,6 +96,11 @@ def main():
           header=False)
     write("no_core.dat", {"time": time, "vout": tones(time, f0, (0.002, 0.1, 0.001))})
 
+    # a core that does not oscillate: 20 mV at D1 - D2, and an output that reaches its own
+    # final level, which a start-up read against that level would pass
+    write("core_still.dat", {"time": time, "vout": envelope * tones(time, f0, (0.0, 0.001, 0.0)),
+                             "vcore": 0.02 * np.sin(2 * np.pi * f0 * time)})
+
     nan_vout = tones(time, f0, (0.002, 0.1, 0.001))
     nan_vout[700] = np.nan
     write("nan.dat", {"time": time, "vout": nan_vout, "vcore": core})

@@ -92,8 +92,8 @@ def test_frequency_falls_as_capacitance_rises():
 def test_fit_recovers_known_factor():
     fout_unit = tanh_tuning(1.0)
     fout_transistor = tanh_tuning(2.7)
-    l_factor = frequency.fit_l_factor(fout_unit, fout_transistor)
-    assert l_factor == near(2.7, 1e-9)
+    l_factor = frequency.fit_l_factor(lambda k: fout_unit / math.sqrt(k), fout_transistor)
+    assert l_factor == near(2.7, 1e-6)
     fout = fout_unit / math.sqrt(l_factor)
     assert frequency.largest_error_pct(fout, fout_transistor) == pytest.approx(0.0, abs=1e-9)
 
@@ -102,10 +102,56 @@ def test_fit_with_a_tilt():
     fout_unit = tanh_tuning(1.0)
     tilt = 1 + 0.02 * np.linspace(-1.0, 1.0, fout_unit.size)
     fout_transistor = tanh_tuning(2.7) * tilt
-    l_factor = frequency.fit_l_factor(fout_unit, fout_transistor)
+    l_factor = frequency.fit_l_factor(lambda k: fout_unit / math.sqrt(k), fout_transistor)
     assert l_factor == near(2.7, 2e-3)
     fout = fout_unit / math.sqrt(l_factor)
     assert frequency.largest_error_pct(fout, fout_transistor) == pytest.approx(2.0, abs=0.05)
+
+
+# van der Pol limit cycle
+def test_vdp_ratio_known_periods():
+    # periods of the van der Pol cycle: 2 pi at mu = 0, 6.6633 at mu = 1 and 7.6299 at mu = 2
+    ratio = frequency.vdp_frequency_ratio([0.0, 1.0, 2.0])
+    assert ratio[0] == near(1.0)
+    assert ratio[1] == near(2 * math.pi / 6.66329, 1e-4)
+    assert ratio[2] == near(2 * math.pi / 7.62987, 1e-4)
+
+
+def test_vdp_ratio_falls_with_damping():
+    ratio = frequency.vdp_frequency_ratio(np.linspace(0.0, 4.0, 9))
+    assert np.all(np.diff(ratio) < 0)
+
+
+@pytest.mark.parametrize("mu", [-0.1, 4.5, float("nan")])
+def test_vdp_ratio_refuses_out_of_range(mu):
+    with pytest.raises(ModelError):
+        frequency.vdp_frequency_ratio([mu])
+
+
+def test_negative_damping_worked_by_hand():
+    # C = 400 fF, C_D = 100 fF, g_m = 5 mS, R = 250 ohm, omega_0 = 1e10:
+    # (2 * 400f * (5m - 4m) - 100f * 5m) / (2 * 400f * 100f * 1e10) = 0.3e-15 / 0.8e-15
+    mu = frequency.negative_damping(400e-15, 100e-15, 5e-3, 250.0, 1e10)
+    assert mu == near(0.375, 1e-12)
+
+
+def test_core_fout_runs_below_equation_one():
+    # with g_m R = 1 the damping is negative, and the model refuses
+    with pytest.raises(ModelError):
+        frequency.core_fout(1.0, 200.0, 5e-3, 20e-15, 5e-15, np.array([400e-15]))
+    # with damping, the limit cycle runs below equation (1)
+    fout, mu = frequency.core_fout(1.0, R, G_M, C_GS, C_GD, np.array([C_TOTAL_KNOWN]))
+    assert 0 < mu[0] < 4
+    assert fout[0] < FOUT_KNOWN
+    assert fout[0] == near(FOUT_KNOWN * frequency.vdp_frequency_ratio(mu)[0], 1e-12)
+
+
+def test_fit_recovers_factor_with_damping():
+    c_total = np.linspace(380e-15, 780e-15, 7)
+    truth, _ = frequency.core_fout(2.5, 296.0, 6.1e-3, 14.8e-15, 9.7e-15, c_total)
+    l_factor = frequency.fit_l_factor(
+        lambda k: frequency.core_fout(k, 296.0, 6.1e-3, 14.8e-15, 9.7e-15, c_total)[0], truth)
+    assert l_factor == near(2.5, 1e-5)
 
 
 def test_error_is_relative_to_transistors():
@@ -123,7 +169,7 @@ def test_error_is_relative_to_transistors():
 ])
 def test_fit_refuses_garbled_input(model, transistor):
     with pytest.raises(FitError):
-        frequency.fit_l_factor(model, transistor)
+        frequency.fit_l_factor(lambda k: np.asarray(model, dtype=float) / math.sqrt(k), transistor)
 
 
 @pytest.mark.parametrize("model, transistor", [
@@ -138,7 +184,7 @@ def test_error_refuses_garbled_input(model, transistor):
 
 def test_fit_refuses_a_factor_far_off():
     with pytest.raises(FitError):
-        frequency.fit_l_factor([10.0, 10.0], [1.0, 1.0])
+        frequency.fit_l_factor(lambda k: np.array([10.0, 10.0]) / math.sqrt(k), [1.0, 1.0])
 
 
 @pytest.mark.parametrize("arguments", [

@@ -56,7 +56,7 @@ def test_combine_takes_worst(order):
 
 @pytest.mark.parametrize("name", ["short.dat", "truncated.dat", "no_header.dat", "no_core.dat",
                                   "garbled.dat", "missing.dat", "nan.dat",
-                                  "backwards.dat"])
+                                  "backwards.dat", "core_still.dat"])
 def test_broken_record_fails(name):
     with pytest.raises(spectrum.RecordError):
         figures(name)

@@ -7,6 +7,8 @@ import re
 import resource
 
 import numpy as np
+from scipy.integrate import solve_ivp
+from scipy.optimize import minimize_scalar
 
 from chirp.model import FitError, ModelError, SimulationError, spice
 
@@ -32,6 +34,17 @@ FLOOR_HZ = 1.45e9
 # capacitance of both nodes (junctions, switches and lower pair, cross plates, wiring).
 # Note that the reference's L counts only C_gs + 4 C_gd on the drains, while D1 and D2
 # here also carry the followers' gates, so the fitted factor on L is well above one.
+#
+# Equation (1) is the small-signal frequency. The core's loop gain is well above one, so it
+# runs between the reference's second-order and relaxation regimes, and its large-signal
+# frequency falls below omega_0 the more its negative damping outweighs the drain
+# capacitance. A half circuit with load R, drain capacitance C_D, a pair of g_m and the
+# floating capacitance C has the characteristic equation
+#   2 C C_D s^2 + (C_D g_m - 2 C (g_m - 1/R)) s + g_m / R = 0,
+# whose omega_0 is equation (1)'s with C_D = C_gs + 4 C_gd, and whose negative damping
+# mu = (2 C (g_m - 1/R) - C_D g_m) / (2 C C_D omega_0) is that of the van der Pol equation
+# x'' - mu (1 - x^2) x' + x = 0. The model takes the van der Pol limit cycle's frequency
+# for that mu, with C_D = k (C_gs + 4 C_gd) for the same fitted factor k as on L.
 
 
 def _vector(name, values, error=FitError):
@@ -96,23 +109,107 @@ def fout_model(omega_0, l_factor=1.0):
     return 2 * omega_0 / (2 * math.pi) / math.sqrt(l_factor)
 
 
-def fit_l_factor(fout_unit, fout_transistor):
+# van der Pol limit cycles, tabulated once: mu from 0 to VDP_MU_MAX
+VDP_MU_MAX = 4.0
+VDP_STEP = 0.1
+_vdp_table = None
+
+
+def _vdp_cycle_ratio(mu):
+    """Angular frequency of the van der Pol limit cycle for mu, over its omega_0 of one."""
+    if mu == 0:
+        return 1.0
+
+    def slope(_, state):
+        x, v = state
+        return [v, mu * (1 - x * x) * v - x]
+
+    stop = 60 + 25 * mu
+    solution = solve_ivp(slope, (0, stop), [2.0, 0.0], rtol=1e-8, atol=1e-10, dense_output=True)
+    if not solution.success:
+        raise ModelError(f"van der Pol cycle at mu {mu:.2f}: {solution.message}")
+    # the second half of the run, after the cycle has settled
+    time = np.linspace(stop / 2, stop, 40001)
+    x = solution.sol(time)[0]
+    rising = np.nonzero((x[:-1] < 0) & (x[1:] >= 0))[0]
+    if len(rising) < 3:
+        raise ModelError(f"van der Pol cycle at mu {mu:.2f}: {len(rising)} periods")
+    crossings = time[rising] - x[rising] * (time[rising + 1] - time[rising]) / (x[rising + 1] - x[rising])
+    return 2 * math.pi / float(np.mean(np.diff(crossings)))
+
+
+def vdp_frequency_ratio(mu):
+    """Limit-cycle frequency over omega_0 for negative damping mu, from the tabulated cycles."""
+    global _vdp_table
+    mu = np.asarray(mu, dtype=float)
+    if not np.all(np.isfinite(mu)) or np.any(mu < 0):
+        raise ModelError("negative damping below zero: the model's core would not oscillate")
+    if np.any(mu > VDP_MU_MAX):
+        raise ModelError(f"negative damping {float(np.max(mu)):.2f} beyond the table's {VDP_MU_MAX}")
+    if _vdp_table is None:
+        grid = np.arange(0, VDP_MU_MAX + VDP_STEP / 2, VDP_STEP)
+        _vdp_table = (grid, np.array([_vdp_cycle_ratio(value) for value in grid]))
+    return np.interp(mu, *_vdp_table)
+
+
+def negative_damping(C_TOTAL, C_D, g_m, R, omega_0):
+    """mu of the half circuit: (2 C (g_m - 1/R) - C_D g_m) / (2 C C_D omega_0)."""
+    for name, value in (("C_TOTAL", C_TOTAL), ("C_D", C_D), ("g_m", g_m), ("R", R),
+                        ("omega_0", omega_0)):
+        _positive(name, value)
+    C_TOTAL = np.asarray(C_TOTAL, dtype=float)
+    return (2 * C_TOTAL * (g_m - 1 / R) - C_D * g_m) / (2 * C_TOTAL * C_D * np.asarray(omega_0))
+
+
+def core_fout(l_factor, R, g_m, C_gs, C_gd, C_TOTAL):
+    """Output frequency and negative damping for a factor l_factor on L and on C_D."""
+    _positive("l_factor", l_factor)
+    omega_0 = oscillation_frequency(l_factor * virtual_inductance(R, g_m, C_gs, C_gd), C_TOTAL)
+    mu = negative_damping(C_TOTAL, l_factor * (C_gs + 4 * C_gd), g_m, R, omega_0)
+    return fout_model(omega_0) * vdp_frequency_ratio(mu), mu
+
+
+# factors tried by the fit: a log grid, then a bounded search around its best point
+FIT_GRID = np.exp(np.linspace(math.log(0.3), math.log(10), 241))
+
+
+def fit_l_factor(fout_of, fout_transistor):
     """Factor on L that fits the model to the transistors, least squares in log frequency.
 
-    With f = f_unit / sqrt(k), the residual ln f_unit - ln(k)/2 - ln f_transistor is least
-    in the squares at ln k = 2 mean(ln(f_unit / f_transistor)).
+    fout_of(k) gives the model's frequencies for a factor k, or raises ModelError where the
+    model's core would not oscillate. The best factor must lie inside the grid.
     """
-    fout_unit = _vector("model frequency", fout_unit)
     fout_transistor = _vector("transistor frequency", fout_transistor)
-    if fout_unit.size != fout_transistor.size:
-        raise FitError(f"{fout_unit.size} model points against {fout_transistor.size} "
-                       "transistor points")
-    if np.any(fout_unit <= 0) or np.any(fout_transistor <= 0):
+    if np.any(fout_transistor <= 0):
         raise FitError("frequencies must be positive")
-    l_factor = math.exp(2 * np.mean(np.log(fout_unit / fout_transistor)))
-    if not 0.1 < l_factor < 10:
-        raise FitError(f"L factor {l_factor:.3g} out of range")
-    return l_factor
+
+    def cost(log_factor):
+        try:
+            fout = fout_of(math.exp(log_factor))
+        except FitError:
+            raise
+        except ModelError:
+            return math.inf
+        fout = _vector("model frequency", fout)
+        if fout.size != fout_transistor.size:
+            raise FitError(f"{fout.size} model points against {fout_transistor.size} "
+                           "transistor points")
+        if np.any(fout <= 0):
+            raise FitError("frequencies must be positive")
+        return float(np.sum(np.log(fout / fout_transistor) ** 2))
+
+    logs = np.log(FIT_GRID)
+    costs = np.array([cost(value) for value in logs])
+    if not np.any(np.isfinite(costs)):
+        raise FitError("the model's core oscillates at no factor of the grid")
+    best = int(np.argmin(costs))
+    if best in (0, len(logs) - 1):
+        raise FitError(f"L factor {FIT_GRID[best]:.3g} at the edge of the grid")
+    found = minimize_scalar(cost, bounds=(logs[best - 1], logs[best + 1]), method="bounded",
+                            options={"xatol": 1e-10})
+    if not found.success or not math.isfinite(found.fun):
+        raise FitError("the bounded search around the grid's best factor failed")
+    return math.exp(found.x)
 
 
 def largest_error_pct(fout, fout_transistor):
@@ -215,21 +312,21 @@ def run(corner):
         raise SimulationError("the sweeps of freq_varactor and freq_tune differ")
     fout_transistor = 2 * _series(tune, "fcore", points)
 
-    # evaluate equation (1) and fit L
+    # evaluate equation (1) with the van der Pol limit cycle, and fit L
     L = virtual_inductance(R, g_m, C_gs, C_gd)
     C = floating_capacitance(c_branch, c_fixed)
     C_TOTAL = total_capacitance(C, C_gs, C_gd)
-    omega_0 = oscillation_frequency(L, C_TOTAL)
-    l_factor = fit_l_factor(fout_model(omega_0), fout_transistor)
-    fout = fout_model(omega_0, l_factor)
+    l_factor = fit_l_factor(lambda k: core_fout(k, R, g_m, C_gs, C_gd, C_TOTAL)[0],
+                            fout_transistor)
+    fout, mu = core_fout(l_factor, R, g_m, C_gs, C_gd, C_TOTAL)
     error = largest_error_pct(fout, fout_transistor)
 
     # write the records
     vtune = vtune_frac * corner.vdd
     _write_csv(os.path.join(corner.folder, "tuning.csv"),
-               ["vtune_v", "fout_transistor_ghz", "fout_model_ghz"],
-               [[f"{v:.4f}", f"{ft / 1e9:.5f}", f"{fm / 1e9:.5f}"]
-                for v, ft, fm in zip(vtune, fout_transistor, fout)])
+               ["vtune_v", "fout_transistor_ghz", "fout_model_ghz", "mu"],
+               [[f"{v:.4f}", f"{ft / 1e9:.5f}", f"{fm / 1e9:.5f}", f"{m:.3f}"]
+                for v, ft, fm, m in zip(vtune, fout_transistor, fout, mu)])
     _write_csv(os.path.join(corner.folder, "capacitance.csv"),
                ["vtune_v", "vctl_v", "c_branch_ff", "c_ff", "c_total_ff"],
                [[f"{v:.4f}", f"{vc:.4f}", f"{cb * 1e15:.2f}", f"{c * 1e15:.2f}",
@@ -241,6 +338,8 @@ def run(corner):
     print(f"frequency: R {R:.1f} ohm, g_m {g_m * 1e3:.3f} mS, C_gs {C_gs * 1e15:.2f} fF, "
           f"C_gd {C_gd * 1e15:.2f} fF, L {L * 1e9:.3f} nH, fixed C {c_fixed * 1e15:.1f} fF",
           flush=True)
+    print(f"frequency: L factor {l_factor:.3f}, negative damping {float(np.min(mu)):.2f} "
+          f"to {float(np.max(mu)):.2f}", flush=True)
     print(f"frequency: {cpu:.1f} s of ngspice CPU", flush=True)
     return {
         "freq_error_pct": error,

@@ -166,6 +166,7 @@ failing item is listed in `signoff/pending`, which CI prints, with its best figu
 | `signoff/mvib.toml` | analog | DRC, LVS and the core's tuning ratio on its extraction |
 | `signoff/quad.toml` | analog | DRC, LVS and the doubler's spur on the extracted quad, and the layout fault |
 | `signoff/schematic.toml` | models | the schematic with estimated wire loads: band at tt, quad matching, the varactor's ratio, and the output chain at the ff_wcs_hot crossing |
+| `signoff/crossings.toml` | models | the whole circuit, `mvib` and `quad` extracted, with bcs passives at -20 C (ff, tt and ss devices at 1.08 V, ff devices at 1.2 V): the core oscillates at every tuning point, tuning ratio, start-up and spur |
 
 ## Model
 
@@ -175,7 +176,7 @@ fits its parameters, and simulates the whole circuit that it is compared with, i
 
 | Part | File | What it gives |
 |---|---|---|
-| frequency | `chirp/model/frequency.py` | output frequency against VTUNE from equation (1) of "Ultra-Wideband, Low-Power, Inductorless, 3.1-4.8 GHz, CMOS VCO" (Sect. 2.1), with the varactor under the vbias map, the core's g_m, C_gs, C_gd, load and fixed capacitance from block runs, and one fitted factor on L; its largest error against the whole circuit over seven VTUNE points is `model_agreement` |
+| frequency | `chirp/model/frequency.py` | output frequency against VTUNE from equation (1) of "Ultra-Wideband, Low-Power, Inductorless, 3.1-4.8 GHz, CMOS VCO" (Sect. 2.1), with the varactor under the vbias map, the core's g_m, C_gs, C_gd, load and fixed capacitance from block runs, and one fitted factor on L, lowered by the van der Pol limit cycle's frequency for the half circuit's negative damping; its largest error against the whole circuit over seven VTUNE points is `model_agreement` |
 | doubler | `chirp/model/doubler.py` | the tanh law of the unbalanced pairs (Sects. 2.2 and 2.3 of the same paper) fitted to DC sweeps of the quad with its tails, nominal and over 20 mismatch draws; f0, 2f0 and 3f0 against the quad's input, and the spur over 200 draws at the quad and, through the output chain's simulated current gain, at the load |
 | noise | `chirp/model/noise.py` | phase noise at 1 MHz offset, an estimate: the impulse sensitivity function from charge impulses in a transient, with the noise current across the timing nodes from `.noise` |
 
@@ -220,7 +221,9 @@ CORNER=ss_cold` for another corner). The long sweeps are outside CI and record t
 cells (`runs/sweep.rst`), `make mismatch` runs 200 mismatch samples of the spur bench at ss_cold
 on the schematic with its estimated wire loads (`runs/mismatch.toml`, `runs/mismatch.rst`), and
 `make crossings` runs each block's shortest bench at the crossings of the ranges
-(`runs/long.toml`, `runs/crossings.rst`). `make schematic` writes the drawn cells' schematics
+(`runs/long.toml`, `runs/crossings.rst`). `mvib_growth` in `runs/long.toml` reads the core's
+small-signal growth rate after a kick at the top of the band, also where the core does not
+start (`runs/bcs_cold_start.rst`). `make schematic` writes the drawn cells' schematics
 with their estimated wire loads into `build/schematic/`, for `signoff/schematic.toml` and the
 mismatch sweep. The block benches `mvib_osc`, `follower_gate` and `operating` have no row and
 are run with `signoff sim signoff/chirp.toml BENCH --corner CORNER --samples 0` while sizing
@@ -238,8 +241,8 @@ the extraction, which makes a whole-circuit run about ten times slower than on t
 The wall time of every bench in the results' run is in the last table of the results.
 `runs/bench_time.rst` records how the benches were cut to fit CI's 30 minutes: no maximum time
 step, the spectrum window from 12 to 28 ns, five `tune` points, and `doubler_only` at 150 and 200
-mV. `make test` runs `signoff/chirp.toml` on every core and the three short configurations beside
-it on two more, one after another. On a clean clone of commit 8c1590b with an empty HOME, `.ci/run`
+mV. `make test` runs `signoff/chirp.toml` and then `signoff/crossings.toml` on every core, and the
+three short configurations beside them on two more, one after another. On a clean clone of commit 8c1590b with an empty HOME, `.ci/run`
 took 21.6 minutes on this machine's 8 cores, 1281 s of it in the test command and 1264 s of that
 in the rows of `signoff/chirp.toml`.
 
