@@ -515,4 +515,5 @@ and 4% high at the bottom. With less drain capacitance and more g_m R, the core 
 toward the relaxation regime, where its frequency falls faster with C than the square root of
 equation (1). The model now takes the van der Pol limit cycle's frequency for the negative
 damping of the core's half circuit, with the drain capacitance scaled by the same fitted factor
-as L, and reads 2.56, 2.26 and 2.39% (``runs/model_frequency.rst``).
+as L, and reads 2.39, 2.13 and 2.45% in the release run of commit b964b19
+(``runs/model_frequency.rst``).

@@ -221,7 +221,53 @@ extraction pass in ``signoff run signoff/mvib.toml``). The narrower followers' l
 the replica follower's hold level, and ``quad_gate_settling`` read 3.62 ns at tt and 3.39 ns at
 ff_hot (enable bench, extracted, 63u loads). An rsil in the replica follower's source (16.4 kohm at 4.4 uA)
 now takes that offset off, and the core replica's load (26.5 kohm) was set again for the larger
-swing, so HOLD meets VL's running mean within 11 mV and the followers' hold level S1's within 26
-mV.
+swing, so HOLD met VL's running mean within 11 mV and the followers' hold level S1's within 26
+mV (63u loads, a copy of the ``mvib_osc`` harness that prints HOLD and S1 against their running means, at tt, ss_cold and ff_hot); with 62u loads
+the replica's load was scaled with them.
 
-@@AFTER@@
+After the change
+----------------
+
+``signoff run signoff/crossings.toml --release`` on commit b964b19 (extracted cells), SIGNOFF PASS:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Smallest core swing (mV)
+     - Tuning ratio
+     - Start-up (ns)
+     - Spur (dB)
+   * - ff_bcs_cold (1.08 V)
+     - 263.6
+     - 1.497
+     - 3.25
+     - 59.8
+   * - ff_bcs_cold_mid (1.2 V)
+     - 299.2
+     - 1.509
+     - 2.89
+     - 61.3
+   * - tt_bcs_cold (1.08 V)
+     - 231.1
+     - 1.467
+     - 3.96
+     - 58.5
+   * - ss_bcs_cold (1.08 V)
+     - 181.2
+     - 1.435
+     - 8.49
+     - 55.8
+
+The slowest start is at the top of the band with ss devices, 8.5 ns against 20 ns. The output
+power at the crossings has no row. At the top of the band the same run read -34.4, -29.6, -38.2
+and -43.8 dBm at the four crossings, where the core runs near 3 GHz; the locked ``pout`` row is
+judged at the three corners and is listed in ``signoff/pending``.
+
+At the corners, in ``signoff run signoff/chirp.toml --release`` of the same commit: the band at
+tt is 3.026 to 4.665 GHz (3.167 to 4.733 GHz before), ``quad_input`` 171.9 mV at ss_cold (160.3),
+``pout`` -23.1, -27.2 and -23.8 dBm (-24.3, -28.2, -26.1), start-up 1.98, 3.42 and 1.61 ns,
+``quad_gate_settling`` 1.38, 1.58 and 1.48 ns, ``model_agreement`` 2.39, 2.13 and 2.45%, and
+power 14.59 mW at tt. The schematic's band at tt is 3.110 to 5.267 GHz (``signoff run
+signoff/schematic.toml --release``). Every row that held before holds; pout and varactor_ratio
+stay listed in ``signoff/pending``.

@@ -142,3 +142,7 @@ The largest errors are 2.56% at tt (VTUNE = 0.4 V), 2.26% at ss_cold and 2.39% a
 damping now over-corrects a little: the model is high at the top of the band and low at the
 bottom. The limit cycle of a cubic conductance is not the pair's, and the lower pair's negative
 conductance is left out of mu. The tabulated cycles add about 14 s of CPU to each corner.
+
+With the loads then set to 291 ohm (62u), the release run of commit b964b19 (``signoff run
+signoff/chirp.toml --release``, extracted cells) read ``model_agreement`` at 2.39, 2.13 and 2.45%
+at tt, ss_cold and ff_hot.

@@ -190,12 +190,7 @@ def fit_l_factor(fout_of, fout_transistor):
             raise
         except ModelError:
             return math.inf
-        fout = _vector("model frequency", fout)
-        if fout.size != fout_transistor.size:
-            raise FitError(f"{fout.size} model points against {fout_transistor.size} "
-                           "transistor points")
-        if np.any(fout <= 0):
-            raise FitError("frequencies must be positive")
+        fout, _ = _paired(fout, fout_transistor)
         return float(np.sum(np.log(fout / fout_transistor) ** 2))
 
     logs = np.log(FIT_GRID)
@@ -212,14 +207,20 @@ def fit_l_factor(fout_of, fout_transistor):
     return math.exp(found.x)
 
 
-def largest_error_pct(fout, fout_transistor):
+def _paired(fout, fout_transistor):
+    """Model and transistor frequencies as arrays of one size, every one positive."""
     fout = _vector("model frequency", fout)
     fout_transistor = _vector("transistor frequency", fout_transistor)
     if fout.size != fout_transistor.size:
         raise FitError(f"{fout.size} model points against {fout_transistor.size} "
                        "transistor points")
-    if np.any(fout_transistor <= 0):
-        raise FitError("transistor frequencies must be positive")
+    if np.any(fout <= 0) or np.any(fout_transistor <= 0):
+        raise FitError("frequencies must be positive")
+    return fout, fout_transistor
+
+
+def largest_error_pct(fout, fout_transistor):
+    fout, fout_transistor = _paired(fout, fout_transistor)
     return float(np.max(np.abs(fout - fout_transistor) / fout_transistor) * 100)
 
 
