@@ -235,8 +235,9 @@ on the schematic with its estimated wire loads (`runs/mismatch.toml`, `runs/mism
 small-signal growth rate after a kick at the top of the band, also where the core does not
 start (`runs/bcs_cold_start.rst`). `make schematic` writes the drawn cells' schematics
 with their estimated wire loads into `build/schematic/`, for `signoff/schematic.toml` and the
-mismatch sweep. The block benches `mvib_osc`, `follower_gate` and `operating` have no row and
-are run with `signoff sim signoff/chirp.toml BENCH --corner CORNER --samples 0` while sizing
+mismatch sweep. The block benches `mvib_osc`, `follower_gate` and `operating`, and `powerup` (the time
+after power-up, with EN low, until the held nodes and the quad's gate bias settle within 2 mV),
+have no row and are run with `signoff sim signoff/chirp.toml BENCH --corner CORNER --samples 0` while sizing
 (`follower_gate` and `operating` with `--schematic`, because they read device parameters by
 name).
 
