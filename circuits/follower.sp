@@ -36,8 +36,8 @@ XMH2 S2 ENF SR VSS sg13_lv_nmos w=2u l=0.13u ng=1
 * DR sits above the core's drain level, because the hold replica's load is set for VL's
 * running mean. 0.2u/0.13u is the narrowest replica whose VGS does not fall with its width.
 * Its current density is well below the 40u followers', so its VGS is smaller, and
-* 16.4 kohm at 4.4 uA takes the difference off: SR 3 to 20 mV above S1's running level at
-* tt and ff_hot and 21 to 26 mV above it at ss_cold, across the tuning range.
+* 16.4 kohm at 4.4 uA takes the difference off: SR 5 to 18 mV above S1's running level at
+* tt and ff_hot and 24 to 25 mV above it at ss_cold, across the tuning range.
 XMRF VDD DR SRT VSS sg13_lv_nmos w=0.2u l=0.13u
 XRRS SRT SR VSS rsil w=0.5u l=1170u b=0
 XMRE SR VDD XR VSS sg13_lv_nmos w=0.15u l=0.13u
