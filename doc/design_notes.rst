@@ -498,7 +498,8 @@ followers' gates: without them the core ran 38% faster at tt. Wider upper device
 cross capacitors did not start the ss and tt crossings, and larger loads alone cost 8 to 14% of
 the top of the band at tt (``runs/bcs_cold_start.rst``).
 
-The loads are now 62u (291 ohm at tt, 13% more) and the followers 40u instead of 80u. The
+The loads are now 62u (291 ohm at tt, 13% more) and the followers 40u instead of 80u. Loads of
+63u, tried first, left the schematic's band at tt at 5.192 GHz, under ``band_high_schematic``. The
 narrower followers give back the frequency that the loads take, and the core's larger swing more
 than makes up their lower gain into the couplings. The narrower followers' larger VGS left the
 hold level of S1 and S2 45 to 58 mV above their running level, which stepped the quad's gates at
@@ -517,3 +518,12 @@ equation (1). The model now takes the van der Pol limit cycle's frequency for th
 damping of the core's half circuit, with the drain capacitance scaled by the same fitted factor
 as L, and reads 2.39, 2.13 and 2.45% in the release run of commit b964b19
 (``runs/model_frequency.rst``).
+
+Power-up bench held to its print step
+-------------------------------------
+
+The first ``powerup`` run, ``tran 2n 80u`` on the extracted cells at low priority beside the
+release run, had not finished after 30 minutes: with no maximum step given, ngspice caps its step
+at the print step (``runs/bench_time.rst``), so 80 us took at least 40000 steps. With ``tran 100n 80u`` it ran in about four minutes; the 2 ns supply ramp is a breakpoint
+of its source, so the ramp is still resolved. The slow nodes settle in 9 to 37 us, read between
+time points at most 100 ns apart.

@@ -156,8 +156,9 @@ Note that signoff's extraction counts the varactor's junctions about twice, so t
 core runs about 8% slow at the top of the band. The band rows are pessimistic there, but the
 figures at the top of the band are not. In the runs of `runs/varactor_junctions.rst` (extracted
 cells, on a copy of the extraction with each junction counted once, before the benches were
-shortened), the quad's input at ss_cold reads 134 mV against the 150 mV of `quad_input`, and pout
--30.8 dBm. `signoff/pending` lists this. Output power is short of -15 dBm at
+shortened and before the core's loads and followers changed), the quad's input at ss_cold read
+134 mV against the 150 mV of `quad_input`, and pout -30.8 dBm; that copy was not run on the
+present core. `signoff/pending` lists this. Output power is short of -15 dBm at
 every corner. The chain's current gain at the top of the band is bounded
 by DOUT's and the output gate's capacitance while the chain's f0 gain is held under its 2f0 gain
 (`runs/chain_attempts.rst`).
