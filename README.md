@@ -254,9 +254,13 @@ The wall time of every bench in the results' run is in the last table of the res
 `runs/bench_time.rst` records how the benches were cut to fit CI's 30 minutes: no maximum time
 step, the spectrum window from 12 to 28 ns, five `tune` points, and `doubler_only` at 150 and 200
 mV. `make test` runs `signoff/chirp.toml` and then `signoff/crossings.toml` on every core, and the
-three short configurations beside them on two more, one after another. On a clean clone of commit 8c1590b with an empty HOME, `.ci/run`
-took 21.6 minutes on this machine's 8 cores, 1281 s of it in the test command and 1264 s of that
-in the rows of `signoff/chirp.toml`.
+three short configurations beside them on two more, one after another. On a clean clone of commit e6722dd with an empty HOME, `.ci/run`
+took about 55 minutes on this machine's 8 cores, 3032 s of it in the test command: 2484 s in the
+rows of `signoff/chirp.toml` and 508 s in those of `signoff/crossings.toml`. That is over the
+30-minute aim. On commit 8c1590b the same command had taken 1281 s. In the e6722dd run the
+benches that the core's change left alone ran slower too, `doubler_only` at a median of 50 s
+against 35 s and `varactor_cv` at 7 s against 4 s, while `spur` took 460 s against 275 s and
+`tune` 837 s against 392 s; the machine's own speed was not measured.
 
 ## Documents
 
